@@ -25,9 +25,9 @@ iref  refs 0 20u
 rref  refs 0 50meg
 cref  refs 0 0.5p
 
-* next stage holding OUT at vout
+* next stage holding OUT at vout, 100 Ohm so that the pin sits within 2 mV of it
 vo    outs 0 {vout}
-rout  outs out 1k
+rout  outs out 100
 cout  out  0 2p
 
 xdut vdd 0 ref out b7 b6 b5 b4 b3 b2 b1 b0 husmo

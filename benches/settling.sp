@@ -9,7 +9,6 @@ Husmo settling: midscale carry 127 to 128 and back into the 2 pF node
 .param edge      = 1n
 .param tup       = 1u
 .param tdown     = 3u
-.param tstop     = 5u
 .param cfrom     = 127
 .param cto       = 128
 .func  bit(c, k) {floor((c + 0.5)/2**k) - 2*floor((c + 0.5)/2**(k + 1))}
@@ -18,7 +17,8 @@ Husmo settling: midscale carry 127 to 128 and back into the 2 pF node
 * supply
 vdd vdd 0 {vdd}
 
-* bits: cfrom, cto at tup, cfrom again at tdown
+* bits: cfrom, cto at tup, cfrom again at tdown; the .control block repeats
+* these times
 vb7 b7s 0 pwl(0 {lvl(cfrom,7)} {tup} {lvl(cfrom,7)} {tup+edge} {lvl(cto,7)} {tdown} {lvl(cto,7)} {tdown+edge} {lvl(cfrom,7)})
 vb6 b6s 0 pwl(0 {lvl(cfrom,6)} {tup} {lvl(cfrom,6)} {tup+edge} {lvl(cto,6)} {tdown} {lvl(cto,6)} {tdown+edge} {lvl(cfrom,6)})
 vb5 b5s 0 pwl(0 {lvl(cfrom,5)} {tup} {lvl(cfrom,5)} {tup+edge} {lvl(cto,5)} {tdown} {lvl(cto,5)} {tdown+edge} {lvl(cfrom,5)})
@@ -40,8 +40,8 @@ rb0 b0s b0 {rbit}
 * IREF under its saturation voltage shows in the output
 vrefm ref refs 0
 iref  vdd rd 20u
-xmr1  rd   rd 0 0 sg13_lv_nmos w=40u l=2u as=19.2p ad=19.2p ps=80.96u pd=80.96u
-xmr2  refs rd 0 0 sg13_lv_nmos w=40u l=2u as=19.2p ad=19.2p ps=80.96u pd=80.96u
+xmr1  rd   rd 0 0 sg13_lv_nmos w=80u l=4u as=38.4p ad=38.4p ps=160.96u pd=160.96u
+xmr2  refs rd 0 0 sg13_lv_nmos w=80u l=4u as=38.4p ad=38.4p ps=160.96u pd=160.96u
 
 * next stage holding OUT
 vout  outs 0 {vout_bias}
@@ -66,18 +66,20 @@ op
 let iout127 = -i(vout)
 
 * carry both ways
-tran 2n {tstop} 0 5n
+tran 2n 5u 0 5n
 let iout  = -i(vout)
 let viref = v(ref)
 let vg    = v(xdut.vg)
 wrdata settling.dat iout viref vg
 
 * bit-7 drive edges, 10 to 90 % of the rail
-meas tran vgtop find v(xdut.vg) at={tup - 10n}
-meas tran gs7_rise trig v(xdut.gs7) val={0.1*vgtop} rise=1 targ v(xdut.gs7) val={0.9*vgtop} rise=1
-meas tran gd7_fall trig v(xdut.gd7) val={0.9*vgtop} fall=1 targ v(xdut.gd7) val={0.1*vgtop} fall=1
-meas tran gs7_fall trig v(xdut.gs7) val={0.9*vgtop} fall=1 targ v(xdut.gs7) val={0.1*vgtop} fall=1
-meas tran gd7_rise trig v(xdut.gd7) val={0.1*vgtop} rise=1 targ v(xdut.gd7) val={0.9*vgtop} rise=1
+meas tran vgtop find v(xdut.vg) at=0.99u
+let low  = 0.1*vgtop
+let high = 0.9*vgtop
+meas tran gs7_rise trig v(xdut.gs7) val=$&low  rise=1 targ v(xdut.gs7) val=$&high rise=1
+meas tran gd7_fall trig v(xdut.gd7) val=$&high fall=1 targ v(xdut.gd7) val=$&low  fall=1
+meas tran gs7_fall trig v(xdut.gs7) val=$&high fall=1 targ v(xdut.gs7) val=$&low  fall=1
+meas tran gd7_rise trig v(xdut.gd7) val=$&low  rise=1 targ v(xdut.gd7) val=$&high rise=1
 let edges = vector(4)
 let edges[0] = gs7_rise
 let edges[1] = gd7_fall
@@ -88,6 +90,8 @@ echo "drive_edge_ns = $&edge_ns"
 
 * DC finals as a two-row table
 setplot new
+let point = vector(2)
+setscale point
 let code = vector(2)
 let iout = vector(2)
 let code[0] = 127
