@@ -1,9 +1,51 @@
 # ==============================================================================
 # Makefile                    Husmo build, benches and tests
 # ==============================================================================
-PYTHON ?= python3
-CORNER ?= tt
+PYTHON  ?= python3
+CORNER  ?= tt
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TYPICAL := linearity fullscale supply function
 
-.PHONY: tables
+.PHONY: all tables decks typical bench test pytest signoff pending plots clean
+
+all: tables decks
+
+# ------------------------------------------------------------------------------
+# Generated inputs
+# ------------------------------------------------------------------------------
 tables:
 	$(PYTHON) -m husmo.gmid make
+
+decks:
+	$(PYTHON) scripts/function_deck.py
+
+# ------------------------------------------------------------------------------
+# Design runs
+# ------------------------------------------------------------------------------
+typical: decks
+	@for bench in $(TYPICAL); do signoff sim signoff/husmo.toml $$bench --corner tt || exit 1; done
+
+bench: decks
+	signoff sim signoff/husmo.toml $(BENCH) --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: decks
+	@git diff --quiet -- benches/function.sp || { echo "benches/function.sp differs from scripts/function_deck.py"; exit 1; }
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+plots:
+	$(PYTHON) scripts/plots.py
+
+clean:
+	rm -rf build

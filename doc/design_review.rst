@@ -1,0 +1,144 @@
+==========================
+Husmo design review record
+==========================
+
+1 Scope
+=======
+
+The plan was reviewed before any circuit was designed, against the
+requirements and the locked limits alone. Each finding below is a case worked
+through the plan by hand, with the fix that the design now carries and the run
+that shows it. A second reading of the plan added the cases S1 to S3. A finding
+whose run still fails at a corner stays in this table and is listed in
+``signoff/pending`` with its figure.
+
+2 Findings
+==========
+
+The table gives each finding, its severity, the fix and the run or row that
+covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A folded cascode stops near 0.35 V, but MC needs VC near 0.15 V at
+       code 1 and fast_hot, and 0.78 V at code 255 and slow_cold. The loop
+       rails and the low codes read 3 to 13 LSB high.
+     - serious
+     - Common-source output stage with Miller cap_cmim (VC from 0.1 V to
+       VDD - 0.3 V), MC with W/L of 10 or more.
+     - ``linearity.vc_margin_mv`` (at least 0) and
+       ``linearity.sum_dump_max_uv`` (at most 100) at every code and corner
+   * - R2
+     - A PMOS copy of the bias current gives 15 to 18 uA at slow_cold, less
+       than the 20 uA that the ladder draws from DUMP at code 0, so DUMP
+       collapses.
+     - serious
+     - NMOS source follower from VDD delivers the dump share on demand above
+       a 2 uA keep-alive sink.
+     - ``dumpref.ifollow_min_ua`` (above 0) over a 0 to 20 uA load;
+       ``supply.idd_c0_ua``
+   * - R3
+     - A diode-set DUMP falls with temperature while the ladder drop rises
+       with it, so IREF goes under 50 mV at fast_hot and VC runs out at
+       slow_cold.
+     - serious
+     - DUMP is set by a high-density diode against a low-density follower, so
+       it follows UT.
+     - ``linearity.iref_min_mv`` (at least 50), ``linearity.vdump_min_mv``,
+       ``linearity.vdump_max_mv``, ``fullscale`` at every supply, temperature
+       and output voltage
+   * - R4
+     - A VG window of 0.60 to 0.95 V puts the drain ends into strong
+       inversion (offset sensitivity 1.1 LSB/mV) and leaves the driver
+       pull-ups 0.1 V of overdrive.
+     - serious
+     - The replica sets the drain-end I_REF/I_Dsat (0.85 to 0.95); pull-downs
+       take VDD-level B and not-B, pull-ups are PMOS on VG sized for the
+       lowest VG.
+     - ``gatebias.idsat_ratio`` (0.85 to 0.95);
+       ``settling.drive_edge_ns`` (at most 20, bit-7 group, every corner)
+   * - R5
+     - A beta-multiplier current does not track the unit's specific current,
+       so the drain-end inversion level moves by -40 % to +90 % over corners.
+     - serious
+     - husmo_bias is a specific-current reference with a triode NMOS of the
+       unit type as its resistor.
+     - ``gatebias.idsat_ratio`` at the three corners (spread printed)
+   * - R6
+     - Fixed INL shares of 0.60 LSB and a sigma of 0.29 LSB pass all 20
+       mismatch samples with 3 to 17 % confidence.
+     - serious
+     - 2 x 2 composites on stages 1 to 3 and the first dummy stages, OTA
+       offset sigma 0.13 mV.
+     - ``mismatch.inl_abs_max_lsb`` (20 samples at tt and slow_cold)
+   * - R7
+     - The phase margin is lowest where gm of MC equals the ladder's
+       conductance at SUM (codes 8 to 16), not at codes 1, 128 or 255.
+     - serious
+     - C_SUM of 2 pF or less, crossover 1.5 to 3 MHz at midscale, loop bench
+       sweeps codes 1, 2, 4, 8, 12, 16, 32, 85, 128 and 255.
+     - ``loop.phase_margin_deg`` (worst code, every corner)
+   * - R8
+     - A core that never starts gives a settled output at once and a near-zero
+       supply current, so startup, settling and supply could pass a dead
+       circuit.
+     - serious
+     - Every bench checks its final values against the ideal code current and
+       prints a failing figure (999, or 0 for a margin) otherwise; ramps start
+       from a true zero state.
+     - ``husmo.post`` liveness checks, tested in ``tests/test_post.py``
+   * - R9
+     - A model that takes its offset sensitivity from ladder runs compares the
+       ladder with itself.
+     - serious
+     - The model builds the sensitivity from one-stage benches.
+     - not built yet (model), listed in ``signoff/pending``
+   * - R10
+     - The mismatch and function runs as first planned take hours of CPU.
+     - minor
+     - One DC sweep of all codes, loads only at each code change.
+     - CI log, time of each bench
+   * - R11
+     - Capacitance-only extraction hides a SUM or DUMP bus drop of 0.2 mV.
+     - minor
+     - Buses of 1 Ohm or less, MC and the OTA tapped at the current centroid.
+     - not built yet (layout), listed in ``signoff/pending``
+   * - R12
+     - A 1.5 kOhm rail with 80 pF recovers in 0.12 us before the newly-on
+       gates are counted.
+     - minor
+     - Rail output resistance 1.3 kOhm or less and 0.1 us with every
+       capacitance on VG.
+     - ``gatebias.rout_ohm`` (at most 1300), ``gatebias.tau_us`` (at most
+       0.1), ``settling.vg_droop_mv``
+   * - S1
+     - The dnl, inl and settling rows need the extracted ladder, but the
+       decks of ``signoff/husmo.toml`` instantiate the schematic ladder.
+     - serious
+     - The ladder gets its layout key once drawn, and signoff then simulates
+       its extracted netlist in the same decks.
+     - not built yet (layout); the schematic stand-in is listed in
+       ``signoff/pending``
+   * - S2
+     - A 100 mV VG droop during the carry pulls IREF toward zero, and an
+       ideal bench sink hides the dropout.
+     - serious
+     - The settling bench draws the reference through an NMOS mirror and
+       reports the lowest IREF.
+     - ``settling.iref_min_mv`` (at least 50)
+   * - S3
+     - A core without its start-up branch can settle in the dead state in the
+       DC run too, so agreement with the DC run proves nothing.
+     - serious
+     - The DC final value must also lie within 2 % of full scale plus 1 LSB of
+       the ideal code current.
+     - ``startup`` and ``settling`` liveness in ``husmo.post``; planted fault
+       not built yet

@@ -1,0 +1,18 @@
+# Test cases
+
+The folders here are run folders for `python3 -m husmo.post`, each holding the files that one bench deck writes with `wrdata`. The tests in tests/test_post.py give each folder to the command with `--dir` and check its figures against the known answer of the signal.
+
+## 1 Generated cases
+
+Every folder but one is written by make_cases.py, whose first line in each data file says so. The folders are named after the bench and the case.
+
+| Prefix | Content |
+|---|---|
+| linearity_, fullscale_, settling_, supply_, startup_, function_, loop_ | signals with a known answer, a worst value placed first and last, and dead circuits |
+| broken_ | a good folder cut to six rows, with one file missing, empty, without rows, or holding text, nan or a short row |
+
+After a change to make_cases.py, it is run again from the project root (`python3 tests/cases/make_cases.py`). A test fails while the committed folders differ from what the script writes.
+
+## 2 ngspice case
+
+The data files in ngspice_loop were written by `ngspice -b loop.sp` in that folder. The deck builds a known two-pole loop gain from two buffered RC sections, so the file layout of a complex vector is checked against ngspice itself.
