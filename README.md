@@ -1,0 +1,89 @@
+# Husmo
+
+Husmo is an 8-bit current-output bias and trim DAC for the 1.2 V core supply
+of an IHP SG13G2 chip (1.08 V to 1.32 V, -40 C to 125 C). Its weights and
+switches are one MOS current-division (M-2M) ladder of long-channel
+sg13_lv_nmos units, after Bult and Geelen. The output sinks code/256 of a
+20 uA reference from the next stage, a 2 pF node held between 0.5 V and
+VDD - 0.1 V. Every figure is untrimmed.
+
+The first two stages of the ladder carry dummy ladders. Each is an exact copy
+of the ladder that follows its stage, with its own switches, in place of the
+stage's output leg. Both branches of those stages then hold the same devices
+at the same potentials, so the velocity-saturation error of their split
+cancels (de Haan et al., "Analysis of a current mode MOST-only D-A converter",
+section "Second order effects").
+
+## 1 Block diagram
+
+Current flows from OUT and from the dump node down through the ladder into
+IREF, where the reference sink draws 20 uA. An OTA holds SUM at the dump
+potential through the output cascode MC.
+
+```
+ VDD ──┬──────────────────────┬──────────────────────┬────────────────┐
+   husmo_bias            husmo_dumpref          husmo_gatebias ──► VG  │
+   (specific-current     (UT-following           (unit replica at      │
+    reference)            follower onto DUMP)      DUMP, VG rail)      │
+                                                                       │
+   OUT ◄── next stage (2 pF, 0.5 V to VDD - 0.1 V)                     │
+    │                                                                  │
+ husmo_cascode MC ◄── VC ── husmo_ota (folded cascode + CS stage)      │
+    │                       senses SUM against DUMP                    │
+   SUM ──────────┐                       ┌──────── DUMP                │
+             husmo_ladder: 8 M-2M stages, dummy ladders on stages 1, 2 │
+                 │   switch gates GS[7:0] GD[7:0] ◄── husmo_drivers ◄──┘
+               IREF                                    ▲
+                 │                                   B[7:0]
+          20 uA reference sink
+```
+
+| Block | File | Function |
+|---|---|---|
+| husmo_ladder | cells/husmo_ladder.spice | 8-stage M-2M ladder, dummy ladders on stages 1 and 2, 2 x 2 composites on stages 1 to 3 |
+| husmo_drivers | cells/husmo_drivers.spice | bit drivers, pull-ups on the VG rail |
+| husmo_gatebias | cells/husmo_gatebias.spice | unit replica that sets VG, VG rail |
+| husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT |
+| husmo_ota | cells/husmo_ota.spice | folded-cascode OTA with common-source output stage |
+| husmo_cascode | cells/husmo_cascode.spice | output cascode MC |
+| husmo_bias | cells/husmo_bias.spice | specific-current bias reference with start-up |
+| husmo | cells/husmo.spice | top level |
+
+## 2 Results
+
+RESULTS
+
+## 3 Use
+
+Two commands serve a fresh machine with the kit under PDK_ROOT. The first
+runs the DAC at the typical corner and prints its figures, the second runs
+every test and the sign-off.
+
+```
+make typical
+make test
+```
+
+`make test` runs the pytest tests of the measurement code, then
+`signoff run` on each configuration in signoff/, then prints
+signoff/pending. `make bench BENCH=settling CORNER=slow_cold` runs one bench
+at one corner, and `make tables` writes the gm/ID tables that the sizing
+comments cite (build/gmid/).
+
+The project needs these tools on the machine: ngspice with the kit's OSDI
+models, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with the packages of
+requirements.txt, and `signoff`, the sign-off command, which judges every
+figure against the locked limits of signoff/husmo.limits.toml. Only a run
+whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+every failure is listed in signoff/pending, which CI prints.
+
+## 4 Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one hand-written SPICE subcircuit per block |
+| benches/ | ngspice benches (benches/function.sp is written by scripts/function_deck.py) |
+| husmo/ | corner headers, gm/ID tables, measurement code (measure.py, post.py) |
+| signoff/ | sign-off configuration, the locked limits, the pending list |
+| tests/ | pytest tests, inputs in tests/cases/ |
+| doc/ | design review record, design failures |
