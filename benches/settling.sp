@@ -53,17 +53,19 @@ xdut vdd 0 ref out b7 b6 b5 b4 b3 b2 b1 b0 husmo
 .control
 set wr_singlescale
 set wr_vecnames
-save i(vout) v(ref) v(xdut.vg) v(xdut.gs7) v(xdut.gd7)
+save i(vout) i(vrefm) v(ref) v(xdut.vg) v(xdut.gs7) v(xdut.gd7)
 
 * final values, DC runs of this deck at each code
 alterparam cfrom = 128
 reset
 op
 let iout128 = -i(vout)
+let iref128 = i(vrefm)
 alterparam cfrom = 127
 reset
 op
 let iout127 = -i(vout)
+let iref127 = i(vrefm)
 
 * carry both ways
 tran 2n 5u 0 5n
@@ -98,6 +100,9 @@ let code[0] = 127
 let code[1] = 128
 let iout[0] = op2.iout127
 let iout[1] = op1.iout128
-wrdata settling_dc.dat code iout
+let iref = vector(2)
+let iref[0] = op2.iref127
+let iref[1] = op1.iref128
+wrdata settling_dc.dat code iout iref
 .endc
 .end

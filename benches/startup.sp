@@ -46,15 +46,16 @@ xdut vdd 0 ref out b7 b6 b5 b4 b3 b2 b1 b0 husmo
 .control
 set wr_singlescale
 set wr_vecnames
-save i(bout) v(vdd)
+save i(bout) i(vrefm) v(vdd)
 
 * final value, DC run at full supply
 alterparam full = 1
 reset
 op
 let iout = -i(bout)
+let iref = i(vrefm)
 let code = 128
-wrdata startup_dc.dat code iout
+wrdata startup_dc.dat code iout iref
 
 * ramp from zero, every node at zero
 alterparam full = 0

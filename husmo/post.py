@@ -125,10 +125,10 @@ def is_number(text):
     return True
 
 
-def dc_finals(table, codes):
-    """DC output current of each code, from a table with code and iout columns."""
+def dc_finals(table, codes, column="iout"):
+    """DC value of a column at each code, from a table with a code column."""
     code = table.column("code")
-    current = table.column("iout")
+    current = table.column(column)
     rounded = np.rint(code)
     if np.any(np.abs(code - rounded) > 1e-3):
         raise PostError(f"{table.path}: the code column holds a value that is not a whole code")
@@ -178,17 +178,17 @@ class Figures:
             print(line)
 
 
-def ideal_current(code):
-    return code / CODES * REFERENCE
+def ideal_current(code, reference=REFERENCE):
+    return code / CODES * reference
 
 
-def off_ideal(current, code):
-    """Why a code current is off its ideal value by more than the tolerance, or None."""
-    error = current - ideal_current(code)
-    if abs(error) <= TOLERANCE:
+def off_ideal(current, code, reference=REFERENCE):
+    """Why a code current is off code/256 of the reference by more than 2 % of full scale plus 1 LSB, or None."""
+    error = current - ideal_current(code, reference)
+    if abs(error) <= TOLERANCE * reference / REFERENCE:
         return None
     return (f"code {code} gives {current * 1e6:.4g} uA, {error / LSB:+.2f} LSB off "
-            f"its ideal {ideal_current(code) * 1e6:.4g} uA")
+            f"its ideal {ideal_current(code, reference) * 1e6:.4g} uA")
 
 
 def reference_off(reference):
@@ -237,13 +237,17 @@ def linearity(folder, args, figures):
         figures.add("dnl_worst_code", dnl_code)
         figures.add("inl_worst_code", inl_code)
 
-    vc = table.column("vc")
-    vdd = table.column("vdd")
+    # At code 0 MC carries only leakage and the loop gain is under unity, so
+    # VC rails and SUM floats; the loop figures start at code 1.
+    vc = table.column("vc")[1:]
+    vdd = table.column("vdd")[1:]
+    vsum = table.column("vsum")[1:]
     vdump = table.column("vdump")
+    figures.note(f"code 0 left out of vc_margin_mv and sum_dump_max_uv (VC {table.column('vc')[0]:.3f} V)")
     figures.add("lsb_na", lsb * 1e9)
     figures.add("fullscale_error_pct", fullscale)
     figures.add("vc_margin_mv", np.min(np.minimum(vc - 0.1, vdd - 0.3 - vc)) * 1e3)
-    figures.add("sum_dump_max_uv", np.max(np.abs(table.column("vsum") - vdump)) * 1e6)
+    figures.add("sum_dump_max_uv", np.max(np.abs(vsum - vdump[1:])) * 1e6)
     figures.add("iref_min_mv", np.min(table.column("viref")) * 1e3)
     figures.add("vdump_min_mv", np.min(vdump) * 1e3)
     figures.add("vdump_max_mv", np.max(vdump) * 1e3)
@@ -270,7 +274,9 @@ def fullscale(folder, args, figures):
 def settling(folder, args, figures):
     below, above = CODES // 2 - 1, CODES // 2
     record = read_table(folder / "settling.dat")
-    finals = dc_finals(read_table(folder / "settling_dc.dat"), (below, above))
+    finals_table = read_table(folder / "settling_dc.dat")
+    finals = dc_finals(finals_table, (below, above))
+    references = dc_finals(finals_table, (below, above), "iref")
     time = record_time(record)
     current = record.column("iout")
     gate = record.column("vg")
@@ -300,9 +306,11 @@ def settling(folder, args, figures):
         droop = max(droop, measure.largest_drop(window_time, window_gate, start, stop, before))
 
     # liveness
-    reasons = [reason for reason in (off_ideal(finals[code], code) for code in finals) if reason]
+    reasons = [reference_off(value) for value in references.values()]
+    reasons += [off_ideal(finals[code], code, references[code]) for code in finals]
+    reasons = [reason for reason in reasons if reason]
     step = finals[above] - finals[below]
-    if abs(step - LSB) > LSB / 2:
+    if abs(step - references[above] / CODES) > LSB / 2:
         reasons.append(f"DC carry step is {step / LSB:.2f} LSB, not 1 LSB within 50 %")
 
     if reasons:
@@ -364,7 +372,9 @@ def startup(folder, args, figures):
 
     record = read_table(folder / "startup.dat")
     code = CODES // 2
-    final = dc_finals(read_table(folder / "startup_dc.dat"), (code,))[code]
+    finals_table = read_table(folder / "startup_dc.dat")
+    final = dc_finals(finals_table, (code,))[code]
+    reference = dc_finals(finals_table, (code,), "iref")[code]
     time = record_time(record)
     current = record.column("iout")
     ramp_end = args.ramp_start + ramp_us * 1e-6
@@ -375,8 +385,10 @@ def startup(folder, args, figures):
 
     # liveness
     reasons = []
-    if off_ideal(final, code):
-        reasons.append("DC run: " + off_ideal(final, code))
+    if reference_off(reference):
+        reasons.append("DC run: " + reference_off(reference))
+    if off_ideal(final, code, reference):
+        reasons.append("DC run: " + off_ideal(final, code, reference))
     if abs(current[-1] - final) > LSB / 2:
         offset = (current[-1] - final) / LSB
         reasons.append(f"last value {current[-1] * 1e6:.4g} uA is {offset:+.2f} LSB off the DC final")

@@ -77,6 +77,11 @@ def linearity(folder, inl, vc, current=None, vsum_offset=None, reference=20e-6):
     codes = np.arange(256)
     vdump = 0.2 + 0.004 * np.sin(codes / 20)
     vsum = vdump + (vsum_offset if vsum_offset is not None else 1e-6 * np.cos(codes / 7))
+
+    # code 0 as the real loop leaves it: MC off, VC at the rail, SUM off DUMP
+    vc = np.array(vc, dtype=float)
+    vc[0] = 0.0
+    vsum[0] = vdump[0] + 0.05
     write(folder, "linearity.dat", [
         ("v-sweep", codes),
         ("code", codes),
@@ -114,7 +119,7 @@ def linearity_cases(root):
     inl = np.zeros(256)
     feature(inl, 40, 0.7)
     feature(inl, 200, -0.5)
-    linearity(root / "linearity_early", inl, 0.15 + 0.45 * codes / 255)
+    linearity(root / "linearity_early", inl, 0.15 + 0.45 * (codes - 1) / 254)
     inl = np.zeros(256)
     feature(inl, 40, -0.5)
     feature(inl, 200, 0.7)
@@ -193,6 +198,7 @@ def settling(folder, up, down, droop, finals=SETTLE_FINALS, stuck=False):
         ("v-sweep", [127, 128]),
         ("code", [127, 128]),
         ("iout", [finals[127], finals[128]]),
+        ("iref", [20e-6, 20e-6]),
     ])
 
 
@@ -243,7 +249,7 @@ def startup(folder, final=STARTUP_FINAL, moves=True):
         current = np.zeros(time.size)
     supply = 1.2 * np.clip((time - 1e-6) / 1e-6, 0, 1)
     write(folder, "startup.dat", [("time", time), ("iout", current), ("vdd", supply)])
-    write(folder, "startup_dc.dat", [("v-sweep", [1.2]), ("code", [128]), ("iout", [final])])
+    write(folder, "startup_dc.dat", [("v-sweep", [1.2]), ("code", [128]), ("iout", [final]), ("iref", [20e-6])])
 
 
 def startup_cases(root):
