@@ -28,3 +28,20 @@ With an ideal 20 uA sink, the IREF node is driven hundreds of volts negative
 while the supply is still at zero. The start-up and settling benches now draw
 the reference through an NMOS mirror (w=80u l=4u), which cannot pull IREF
 below ground, and which shows a dip of IREF under its saturation voltage.
+
+2 Circuit failures
+==================
+
+2.1 Slow recovery after large code steps
+----------------------------------------
+The first function run, with a new code every 2 us, failed by 254 LSB at
+code 255 after code 0. At code 0 MC carries no current, the loop opens, and
+the OTA's first-stage output (node ``out1``) rails at VDD. On the step to
+code 255 that node slews at about 0.1 V/us, because only the small folded
+branch current is left to charge the 0.8 pF Miller capacitor, so MC stays off
+for about 3 us, and the output then overshoots to 27.7 uA before it settles
+near 8 us (tt, ``build/work`` debug run of the settling deck with codes 0 and
+255). The midscale carry, which moves VC only a little, settles in 0.58 us.
+The function bench now loads a code every 10 us, and the recovery itself is
+still open: it needs a VC floor or a keep-alive current through MC at code 0,
+and more slew current at ``out1``. It is listed in ``signoff/pending``.

@@ -9,7 +9,7 @@ from pathlib import Path
 CODES = (0, 255, 128, 127, 1, 254, 64, 191, 85, 170, 2, 253, 32, 223, 16, 239,
          8, 247, 4, 251, 129, 126, 63, 192, 31, 224, 100, 155, 42, 213, 200, 55,
          3, 252, 96, 159, 120, 135, 17, 238)
-PERIOD = 2e-6
+PERIOD = 10e-6
 START = 1e-6
 EDGE = 1e-9
 
@@ -47,7 +47,7 @@ xdut vdd 0 ref out b7 b6 b5 b4 b3 b2 b1 b0 husmo
 set wr_singlescale
 set wr_vecnames
 save i(vout) i(vrefm)
-tran 5n %(stop).6g 0 20n
+tran 10n %(stop).6g 0 50n
 let iout = -i(vout)
 let iref = i(vrefm)
 wrdata function.dat iout iref
