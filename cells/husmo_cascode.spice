@@ -1,3 +1,25 @@
+* ==============================================================================
+* husmo_cascode.spice         Output cascode of the regulated loop
+* ==============================================================================
+* MC carries the sum current from OUT into SUM with its gate on VC. W/L 20 in
+* four 10u x 2u fingers: at code 255 (19.92 uA) and slow_cold VC sits near
+* 0.53 V, 0.25 V under the OTA's ceiling of VDD - 0.3 V, and at code 1 and
+* fast_hot near 0.21 V, above its floor of 0.1 V. At midscale and tt MC runs
+* at IC 0.6 (gm/ID 22, L=2u tables). Fingers stay at 10 um, where the model's
+* threshold is lowest.
+*
+* CFF ties VC to SUM. Without it the SUM pole, (gm_MC + G_ladder)/C_SUM, falls
+* with the code current to about 200 kHz at code 1, under the loop crossover,
+* and the phase margin there drops to about 15 degrees. With CFF the path from
+* VC to SUM flattens to CFF/(CFF + C_SUM) above that pole, about half of its
+* DC value gm_MC/(gm_MC + G_ladder), so the loop stays near a single
+* integrator at every code. 3 pF against the 2.8 pF of SUM keeps the phase
+* dip of that pole-zero pair under 14 degrees (codes 8 to 32).
+
 .subckt husmo_cascode OUT SUM VC VSS
-xmc OUT VC SUM VSS sg13_lv_nmos w=40u l=2u as=19.2p ad=19.2p ps=81u pd=81u
+xmc0 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xmc1 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xmc2 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xmc3 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xcff VC  SUM cap_cmim w=44.7u l=44.7u
 .ends husmo_cascode

@@ -1,0 +1,204 @@
+Husmo OTA: open-loop gain over the output range, UGF and supply current
+* ==============================================================================
+* ota.sp                      OTA block bench, MC gate as load
+* ==============================================================================
+* Figures, each the worst over IBIAS of 0.6, 1.0 and 1.6 uA and the two ends
+* of the DUMP range:
+*   gain_db           lowest 1 Hz gain with the output held anywhere from
+*                     0.1 V to VDD - 0.3 V (50 mV grid)
+*   vout_min_v        lowest output of the contiguous range around 0.4 V in
+*   vout_max_v        which the gain stays at 70 dB or more (the gain budget);
+*                     the grid is 50 mV up to 0.4 V and near VDD - 0.3 V
+*   vout_top_margin_mv  vout_max_v - (VDD - 0.3 V)
+*   idd_ua            supply current, IBIAS diode included
+*   ugf_mhz           first unity-gain crossing at IBIAS 1 uA, output 0.4 V,
+*                     lower DUMP level
+*   vos_sys_uv        input offset of the nominal circuit at that point
+* The output is held at each level by an ideal servo on INN whose pole is near
+* 1e-10 Hz, so the loop is open at every analysed frequency. A point where the
+* servo does not reach its level within 2 mV counts as zero gain.
+
+.param ibias = 1u
+.param cmsel = 0
+
+* supply
+vdd  vdd 0 {vdd}
+
+* bias: husmo_bias sinks IBIAS from an NMOS drain
+ib   ibias 0 {ibias}
+rib  ibias 0 50meg
+cib  ibias 0 0.2p
+
+* DUMP, 0.16 to 0.22 V at -40 C rising to 0.25 to 0.32 V at 125 C, through the
+* output resistance of the dump follower
+bcm  cm 0 v = {0.16 + 0.06*cmsel} + {(0.09 + 0.01*cmsel)/165}*(temper + 40)
+vinp cm inps dc 0 ac 1
+rinp inps inp 3k
+
+* servo: INN follows OUT - target through a very slow integrator
+vtgt tgt 0 0.4
+esrv serr 0 out tgt 1
+rsrv serr slow 1g
+csrv slow 0 1
+einn inn cm slow 0 1
+
+xdut inp inn out ibias vdd 0 husmo_ota
+
+* load: MC with CFF; SUM carries a midscale code current, the ladder's drain
+* conductance, the switch drains and the OTA input it sees in the loop
+xmc  drn sum out 0 husmo_cascode
+vdrn drns 0 0.85
+rdrn drns drn 1k
+cdrn drn 0 2p
+isum sum 0 10u
+gsum sum cm sum cm 25u
+csum sum 0 2.7p
+
+.control
+set worst_gain = 1000
+set idd_max = 0
+set vmin_worst = 0
+set vmax_worst = 10
+set broken = 0
+
+* supply level for the output grid
+op
+let vddv = v(vdd)
+set vdd_level = "$&vddv"
+let vtop = vddv - 0.3
+set vtop_req = "$&vtop"
+let vend = vddv - 0.1
+set vtop_grid = "$&vend"
+destroy all
+
+foreach current 0.6u 1u 1.6u
+  foreach level 0 1
+    alterparam ibias = $current
+    alterparam cmsel = $level
+    reset
+
+    * down from 0.4 V
+    set vlow = 1
+    set open = 1
+    foreach target 0.40 0.35 0.30 0.25 0.20 0.15 0.10 0.05
+      alter vtgt dc = $target
+      op
+      let vo = v(out)
+      let isup = -i(vdd)
+      set vout = "$&vo"
+      set supply = "$&isup"
+      ac lin 1 1 1
+      let g = db(v(out))
+      set gain = "$&g"
+      destroy all
+      if abs($vout - $target) > 2m
+        set gain = 0
+      end
+      if $supply > $idd_max
+        set idd_max = "$supply"
+      end
+      if $target > 0.0999
+        if $gain < $worst_gain
+          set worst_gain = "$gain"
+        end
+      end
+      if $open = 1
+        if $gain >= 70
+          set vlow = "$target"
+        else
+          set open = 0
+        end
+      end
+    end
+
+    * up from 0.4 V
+    set vhigh = 0
+    set open = 1
+    foreach target 0.40 0.50 0.60 0.70 0.80 0.90 0.95 1.00 1.05 1.10 1.15 1.20 1.25
+      if $target < $vtop_grid
+        alter vtgt dc = $target
+        op
+        let vo = v(out)
+        let isup = -i(vdd)
+        set vout = "$&vo"
+        set supply = "$&isup"
+        ac lin 1 1 1
+        let g = db(v(out))
+        set gain = "$&g"
+        destroy all
+        if abs($vout - $target) > 2m
+          set gain = 0
+        end
+        if $supply > $idd_max
+          set idd_max = "$supply"
+        end
+        if $target < $vtop_req + 1m
+          if $gain < $worst_gain
+            set worst_gain = "$gain"
+          end
+        end
+        if $open = 1
+          if $gain >= 70
+            set vhigh = "$target"
+          else
+            set open = 0
+          end
+        end
+      end
+    end
+
+    if $vlow > $vmin_worst
+      set vmin_worst = "$vlow"
+    end
+    if $vhigh < $vmax_worst
+      set vmax_worst = "$vhigh"
+    end
+  end
+end
+
+* UGF and offset at the nominal point
+alterparam ibias = 1u
+alterparam cmsel = 0
+reset
+alter vtgt dc = 0.4
+op
+let vos = (v(inn) - v(inp))*1e6
+let vo = v(out)
+set vos_sys = "$&vos"
+set vout = "$&vo"
+ac dec 40 10 1g
+let ugf_hz = 0
+meas ac ugf_hz when vm(out)=1 fall=1
+let ugf_mhz = ugf_hz/1e6
+set ugf_value = "$&ugf_mhz"
+destroy all
+if abs($vout - 0.4) > 2m
+  set ugf_value = 0
+  set broken = 1
+end
+
+* a dead amplifier never passes
+if $idd_max < 0.5u
+  set broken = 1
+end
+if $worst_gain > 999
+  set broken = 1
+end
+if $broken = 1
+  set worst_gain = 0
+  set vmin_worst = 1
+  set vmax_worst = 0
+  set ugf_value = 0
+end
+
+let idd_ua = $idd_max*1e6
+let margin_mv = ($vmax_worst - $vtop_req)*1000
+echo "gain_db = $worst_gain"
+echo "vout_min_v = $vmin_worst"
+echo "vout_max_v = $vmax_worst"
+echo "vout_top_margin_mv = $&margin_mv"
+echo "idd_ua = $&idd_ua"
+echo "ugf_mhz = $ugf_value"
+echo "vos_sys_uv = $vos_sys"
+.endc
+.end
