@@ -2,8 +2,8 @@ Husmo OTA: open-loop gain over the output range, UGF and supply current
 * ==============================================================================
 * ota.sp                      OTA block bench, MC gate as load
 * ==============================================================================
-* Figures, each the worst over IBIAS of 0.6, 1.0 and 1.6 uA and the two ends
-* of the DUMP range:
+* IBIAS comes from husmo_bias, as in the circuit. The main figures are the
+* worst over the two ends of the DUMP range:
 *   gain_db           lowest 1 Hz gain with the output held anywhere from
 *                     0.1 V to VDD - 0.3 V (50 mV grid)
 *   vout_min_v        lowest output of the contiguous range around 0.4 V in
@@ -11,20 +11,30 @@ Husmo OTA: open-loop gain over the output range, UGF and supply current
 *                     the grid is 50 mV up to 0.4 V and near VDD - 0.3 V
 *   vout_top_margin_mv  vout_max_v - (VDD - 0.3 V)
 *   idd_ua            supply current, IBIAS diode included
-*   ugf_mhz           first unity-gain crossing at IBIAS 1 uA, output 0.4 V,
-*                     lower DUMP level
+*   ugf_mhz           first unity-gain crossing at output 0.4 V, lower DUMP
+*                     level
 *   vos_sys_uv        input offset of the nominal circuit at that point
+* The stress figures (gain_stress_db, vout_stress_min_v, idd_stress_ua) repeat
+* the sweep with an ideal IBIAS of 0.6 and 1.6 uA, the spread that the bias
+* can show over corners, at every corner.
 * The output is held at each level by an ideal servo on INN whose pole is near
 * 1e-10 Hz, so the loop is open at every analysed frequency. A point where the
 * servo does not reach its level within 2 mV counts as zero gain.
 
-.param ibias = 1u
+.param ibias = 0
+.param rsel  = 1
 .param cmsel = 0
 
-* supply
-vdd  vdd 0 {vdd}
+* supplies, separate so that idd is the OTA's alone
+vdd  vdd  0 {vdd}
+vdb  vdb  0 {vdd}
 
-* bias: husmo_bias sinks IBIAS from an NMOS drain
+* bias: husmo_bias, with its other outputs on consumer diodes, or an ideal
+* sink with an NMOS drain's output resistance (rsel opens the real one)
+xbias ib_ota ib_gb ib_dr vdb 0 husmo_bias
+xl1  ib_gb ib_gb vdb vdb sg13_lv_pmos w=4u l=3u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+xl2  ib_dr ib_dr vdb vdb sg13_lv_pmos w=4u l=3u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+rsel ib_ota ibias {rsel}
 ib   ibias 0 {ibias}
 rib  ibias 0 50meg
 cib  ibias 0 0.2p
@@ -55,10 +65,6 @@ gsum sum cm sum cm 25u
 csum sum 0 2.7p
 
 .control
-set worst_gain = 1000
-set idd_max = 0
-set vmin_worst = 0
-set vmax_worst = 10
 set broken = 0
 
 * supply level for the output grid
@@ -71,9 +77,37 @@ let vend = vddv - 0.1
 set vtop_grid = "$&vend"
 destroy all
 
-foreach current 0.6u 1u 1.6u
+* mode 0 is husmo_bias, 1 and 2 the ideal 0.6 and 1.6 uA
+foreach mode 0 1 2
+  if $mode = 0
+    set worst_gain = 1000
+    set idd_max = 0
+    set vmin_worst = 0
+    set vmax_worst = 10
+  end
+  if $mode = 1
+    set main_gain = "$worst_gain"
+    set main_idd = "$idd_max"
+    set main_vmin = "$vmin_worst"
+    set main_vmax = "$vmax_worst"
+    set worst_gain = 1000
+    set idd_max = 0
+    set vmin_worst = 0
+    set vmax_worst = 10
+  end
   foreach level 0 1
-    alterparam ibias = $current
+    if $mode = 0
+      alterparam ibias = 0
+      alterparam rsel = 1
+    end
+    if $mode = 1
+      alterparam ibias = 0.6u
+      alterparam rsel = 1e15
+    end
+    if $mode = 2
+      alterparam ibias = 1.6u
+      alterparam rsel = 1e15
+    end
     alterparam cmsel = $level
     reset
 
@@ -156,8 +190,13 @@ foreach current 0.6u 1u 1.6u
   end
 end
 
+set stress_gain = "$worst_gain"
+set stress_idd = "$idd_max"
+set stress_vmin = "$vmin_worst"
+
 * UGF and offset at the nominal point
-alterparam ibias = 1u
+alterparam ibias = 0
+alterparam rsel = 1
 alterparam cmsel = 0
 reset
 alter vtgt dc = 0.4
@@ -177,28 +216,40 @@ if abs($vout - 0.4) > 2m
   set broken = 1
 end
 
-* a dead amplifier never passes
-if $idd_max < 0.5u
+* a dead amplifier or a dead bias never passes
+if $main_idd < 0.5u
   set broken = 1
 end
-if $worst_gain > 999
+if $main_gain > 999
   set broken = 1
 end
 if $broken = 1
-  set worst_gain = 0
-  set vmin_worst = 1
-  set vmax_worst = 0
+  set main_gain = 0
+  set main_vmin = 1
+  set main_vmax = 0
   set ugf_value = 0
 end
+if $stress_idd < 0.5u
+  set stress_gain = 0
+  set stress_vmin = 1
+end
+if $stress_gain > 999
+  set stress_gain = 0
+  set stress_vmin = 1
+end
 
-let idd_ua = $idd_max*1e6
-let margin_mv = ($vmax_worst - $vtop_req)*1000
-echo "gain_db = $worst_gain"
-echo "vout_min_v = $vmin_worst"
-echo "vout_max_v = $vmax_worst"
+let idd_ua = $main_idd*1e6
+let idd_stress_ua = $stress_idd*1e6
+let margin_mv = ($main_vmax - $vtop_req)*1000
+echo "gain_db = $main_gain"
+echo "vout_min_v = $main_vmin"
+echo "vout_max_v = $main_vmax"
 echo "vout_top_margin_mv = $&margin_mv"
 echo "idd_ua = $&idd_ua"
 echo "ugf_mhz = $ugf_value"
 echo "vos_sys_uv = $vos_sys"
+echo "gain_stress_db = $stress_gain"
+echo "vout_stress_min_v = $stress_vmin"
+echo "idd_stress_ua = $&idd_stress_ua"
 .endc
 .end
