@@ -46,6 +46,9 @@ class Table:
     def __len__(self):
         return self.rows.shape[0]
 
+    def rows_where(self, mask):
+        return Table(self.path, self.names, self.rows[mask])
+
     @property
     def scale(self):
         return self.rows[:, 0]
@@ -203,10 +206,14 @@ def reference_off(reference):
 # ------------------------------------------------------------------------------
 def linearity(folder, args, figures):
     table = read_table(folder / "linearity.dat")
+
+    # The sweep may step between whole codes; only whole codes are judged.
+    whole = np.abs(table.column("code") - np.rint(table.column("code"))) < 1e-3
+    table = table.rows_where(whole)
     code = table.column("code")
     current = table.column("iout")
     if len(table) != CODES:
-        raise PostError(f"{table.path}: {len(table)} rows, expected {CODES}")
+        raise PostError(f"{table.path}: {len(table)} rows at whole codes, expected {CODES}")
     if np.any(np.abs(code - np.arange(CODES)) > 1e-3):
         raise PostError(f"{table.path}: codes are not 0 to {CODES - 1} in order")
     reference = float(np.mean(table.column("iref")))

@@ -88,8 +88,9 @@ def test_cases_match_their_generator(tmp_path):
 # ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------
-def test_linearity_planted_step(run):
-    code, figures, err = run("linearity", "linearity_planted")
+@pytest.mark.parametrize("case", ["linearity_planted", "linearity_substeps"])
+def test_linearity_planted_step(run, case):
+    code, figures, err = run("linearity", case)
     assert code == 0 and "dead" not in err
     assert figures["dnl_abs_max_lsb"] == pytest.approx(0.4, abs=1e-4)
     assert figures["dnl_worst_code"] == 128

@@ -131,6 +131,21 @@ def linearity_cases(root):
     linearity(root / "linearity_dead", None, np.full(256, 0.0), current=1e-12 * np.cos(codes))
     linearity(root / "linearity_negative", None, 0.3 + 0.3 * codes / 255, current=-transfer(np.zeros(256)))
 
+    # a sweep with half-code points between the whole codes, whose currents
+    # are far off and must be left out
+    planted = (root / "linearity_planted" / "linearity.dat").read_text().splitlines()
+    rows = [line for line in planted[2:]]
+    mixed = planted[:2]
+    for index, line in enumerate(rows):
+        mixed.append(line)
+        if index + 1 < len(rows):
+            fields = line.split()
+            fields[0] = fields[1] = f"{index + 0.5: .8e}"
+            fields[2] = f"{5e-6: .8e}"
+            mixed.append(" ".join(fields))
+    (root / "linearity_substeps").mkdir(parents=True, exist_ok=True)
+    (root / "linearity_substeps" / "linearity.dat").write_text("\n".join(mixed) + "\n")
+
     # 255 rows
     good = root / "linearity_early"
     short = root / "linearity_rows"
