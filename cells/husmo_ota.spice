@@ -9,20 +9,21 @@
 * gm_pair = 29 uS per side:
 *
 *   group              area per side   sigma VT   weight   input sigma
-*   input pair         750 um2         80 uV      1        114 uV
+*   input pair         840 um2         76 uV      1        107 uV
 *   folded sinks       4960 um2        55 uV      0.64     51 uV
-*   mirror             2304 um2        46 uV      0.33     21 uV
+*   mirror             576 um2         92 uV      0.33     43 uV
 *   cascodes           24 um2          796 uV     0.016    18 uV
 *   beta, all groups                                       9 uV
 *   total (sqrt 2 for the pair of sides included above)   128 uV
 *
 * The cascode weight is (gds_sink + gds_pair)/gm_pair, because a cascode VT
-* step moves the fold node. A 40-seed run with the kit's mismatch models gave
-* 121 uV at tt.
+* step moves the fold node.
 *
-* The mirror gates leak about 1 nA into node mirror at tt, which the output
-* side does not see. This gives a systematic input offset of about 90 uV at tt
-* and 240 uV at fast_hot on top of the random part.
+* The mirror's gate current, 0.2 % (tt) to 0.5 % (fast_hot) of its drain
+* current, flows into node mirror alone and shows as a systematic input offset
+* (about 30 uV at tt and 70 uV at fast_hot). At a fixed W/L it grows as L^2,
+* while the mirror's share of the random offset falls only as 1/L, which is
+* why the mirror is no longer than 24 um.
 
 .subckt husmo_ota INP INN OUT IBIAS VDD VSS
 
@@ -57,12 +58,12 @@ xdout   bias_out bias_out     VSS      VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* 25 fingers of 10u x 3u per side, 750 um2 for matching, 1 uA per side at
-* IC 0.06 (gm/ID 29, L=3u tables). Fingers stay at 10 um, because the model's
+* 28 fingers of 10u x 3u per side, 840 um2 for matching, 1 uA per side at
+* IC 0.05 (gm/ID 29, L=3u tables). Fingers stay at 10 um, because the model's
 * threshold rises with finger width beyond that. The n-well sits on VDD: its
 * body effect lifts the tail by 0.1 to 0.15 V, which the fold nodes need at
 * fast_hot. Drains and sources are shared between neighbouring fingers.
-* The input adds about 1.7 pF to SUM.
+* The input adds about 1.9 pF to SUM.
 xm1_00  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 xm1_01  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 xm1_02  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
@@ -88,6 +89,9 @@ xm1_21  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2
 xm1_22  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 xm1_23  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 xm1_24  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
+xm1_25  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
+xm1_26  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
+xm1_27  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 xm2_00  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 xm2_01  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 xm2_02  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
@@ -113,6 +117,9 @@ xm2_21  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2
 xm2_22  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 xm2_23  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 xm2_24  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
+xm2_25  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
+xm2_26  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
+xm2_27  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
 
 * ------------------------------------------------------------------------------
 * Folded sinks
@@ -137,26 +144,25 @@ xm4_3   fold_n   bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad
 * capacitance they add to the fold nodes
 xm5     out1     bias_casc    fold_p   VSS  sg13_lv_nmos w=4u l=6u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xm6     mirror   bias_casc    fold_n   VSS  sg13_lv_nmos w=4u l=6u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-* Mirror of five 9.6u x 48u fingers per side at IC 4 (gm/ID 12.4, L=5u
-* tables). The area is for matching; its 30 pF on node mirror also puts the
-* mirror pole near 25 kHz, so the pole-zero doublet it makes sits far under
-* the loop crossover and settles with a small amplitude.
-xm7_0   out1     mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xm7_1   out1     mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xm7_2   out1     mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xm7_3   out1     mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xm7_4   out1     mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xm8_0   mirror   mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xm8_1   mirror   mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xm8_2   mirror   mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xm8_3   mirror   mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xm8_4   mirror   mirror       VDD      VDD  sg13_lv_pmos w=9.6u l=48u as=4.608p ad=4.608p ps=20.16u pd=20.16u
+* Mirror of five 4.8u x 24u fingers per side at IC 4 (gm/ID 12.4, L=5u
+* tables). Its 14 pF on node mirror puts the mirror pole near 100 kHz, so the
+* pole-zero doublet it makes sits well under the loop crossover.
+xm7_0   out1     mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
+xm7_1   out1     mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
+xm7_2   out1     mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
+xm7_3   out1     mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
+xm7_4   out1     mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
+xm8_0   mirror   mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
+xm8_1   mirror   mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
+xm8_2   mirror   mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
+xm8_3   mirror   mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
+xm8_4   mirror   mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* common source, 2.7 uA at IC 2.7 (gm/ID 18, L=1u tables); same density as
-* the mirror, so out1 sits at the mirror's level
+* common source, 2.7 uA at IC 2.7 (gm/ID 18, L=1u tables); close to the
+* mirror's density, so out1 sits within 0.1 V of node mirror
 xm11    OUT      out1         VDD      VDD  sg13_lv_pmos w=5u l=1u as=2.4p ad=2.4p ps=10.96u pd=10.96u
 * sink, 12 times the output diode; L=16u lowers its drain conductance, so the
 * supply current moves less with OUT
@@ -166,18 +172,18 @@ xm12_2  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=
 xm12_3  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xm12_4  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xm12_5  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* Miller compensation. Rz = 110 kOhm, several times 1/gm11, moves the zero into
+* Miller compensation. Rz = 130 kOhm, several times 1/gm11, moves the zero into
 * the left half plane near the output pole; it is worth about 20 degrees of
 * loop phase margin at midscale and fast_hot. Above the zero the OTA's gain
 * flattens near gm_pair Rz/2, which the loop, scaled by MC and CFF, crosses
-* with its phase still near -110 degrees.
-xrz      out1     comp         VSS      rppd w=0.5u l=211.5u
-xcc      comp     OUT          cap_cmim w=23.8u l=23.8u
+* once, with its phase still above -125 degrees.
+xrz      out1     comp         VSS      rppd w=0.5u l=250u
+xcc      comp     OUT          cap_cmim w=24.5u l=24.5u
 
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* The sink gates carry about 140 pF and the mirror gates about 30 pF, which
+* The sink gates carry about 140 pF and the mirror gates about 14 pF, which
 * the bias diodes alone charge in some 80 us. Each helper switches itself off
 * in steady state with a current margin of 2.5 to 3.6.
 *
@@ -187,7 +193,8 @@ xkick1  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0
 xkick2  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xkick3  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xkicks  kick     kick_en      bias_sink VSS  sg13_lv_nmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-* kick_en falls once a 1u x 25u copy of the sinks' density outruns 62 nA
+* kick_en falls once the 1u x 25u sense device outruns the 62 nA pull-up,
+* a few tens of millivolts under the final bias_sink
 xkickp  kick_en  IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xkickn  kick_en  bias_sink    VSS      VSS  sg13_lv_nmos w=1u l=25u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 * mirror pull-down, 2 uA while node mirror is within about 0.35 V of VDD

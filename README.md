@@ -80,7 +80,7 @@ cells, with the OTA of an earlier first cut, before the OTA cell was committed.
 | Start-up after a 1 us supply ramp | 50 us or less | 35.9 us | C, startup |
 
 The slow_cold corner and the mismatch samples are not closed. The slow_cold
-DC sweep of the whole circuit does not finish within its 12-minute run limit,
+DC sweep of the whole circuit does not finish within its 6-minute run limit,
 and a step from code 0 to a high code takes about 7 us to recover
 (doc/failures.rst). Both are listed in signoff/pending, with every row that
 is not built yet.
