@@ -51,39 +51,39 @@ potential through the output cascode MC.
 
 ## 2 Results
 
-Every figure below is from the schematic (no layout is drawn yet) at the
-typical corner (tt, 1.2 V, 27 C) unless the row says otherwise. The runs
-that made them are named in the last column. Run A is `signoff run
-signoff/husmo.toml` of 2026-12-24 on commit "OTA, output cascode with
-feed-forward capacitor", stopped after its tt and fast_hot linearity runs
-because the slow_cold sweep did not finish. Run B is `signoff sim` of the same
-commit, one bench at tt. Runs C were design runs of the same benches and
-cells, with the OTA of an earlier first cut, before the OTA cell was committed.
+Every figure below is from the schematic (no layout is drawn yet). Run A is
+`bash .ci/run` (`signoff run signoff/husmo.toml`) on a clean clone of commit
+"Sweep benches: 6-minute run limit", 2026-12-24. Run B is `signoff sim` of
+the block benches at tt on the commit before it, whose bias chain is the
+same. Run C is a design run of the same decks with an earlier OTA. Corners
+are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
+1.32 V, 125 C).
 
-| Figure | Limit | Result | Run |
-|---|---|---|---|
-| DNL, all 256 codes | within 0.7 LSB | 0.020 LSB (fast_hot 0.070 LSB) | A, linearity |
-| Endpoint INL | within 1 LSB | 0.050 LSB (fast_hot 0.135 LSB) | A, linearity |
-| Full-scale error at code 255 | within 2 % | +0.002 % (fast_hot -0.026 %) | A, linearity |
-| SUM - DUMP, codes 1 to 255 | 100 uV or less | 91 uV (fast_hot 239 uV, missed) | A, linearity |
-| VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 207 mV (fast_hot 91 mV) | A, linearity |
-| IREF, lowest over codes | 50 mV or more | 88.9 mV (fast_hot 100.2 mV) | A, linearity |
-| Loop phase margin, worst of 10 codes | 55 deg or more | 73.3 deg at code 128, crossover 1.87 MHz | B, loop |
-| OTA open-loop gain | 70 dB or more | 82.7 dB, 12.7 uA | B, ota |
-| Drain-end I_REF/I_Dsat | 0.85 to 0.95 | 0.907 | B, gatebias |
-| VG rail output resistance, recovery | 1.3 kOhm, 0.1 us | 931 Ohm, 0.060 us | B, gatebias |
-| DUMP over a 0 to 20 uA load | 0.19 to 0.26 V | 0.219 to 0.232 V | B, dumpref |
-| Bias core supply current | 6 uA or less | 2.47 uA | B, bias |
-| Supply current, worst of codes 0, 128, 255 | 80 uA or less | 42.8 uA (code 0) | C, supply |
-| Function, 40 codes, worst settled error | 6.1 LSB | 0.058 LSB | C, function |
-| Midscale carry settling, worse direction | 1 us or less | 0.58 us | C, settling |
-| Start-up after a 1 us supply ramp | 50 us or less | 35.9 us | C, startup |
+| Figure | Limit | tt | slow_cold | fast_hot | Run |
+|---|---|---|---|---|---|
+| DNL, all 256 codes | within 0.7 LSB | 0.006 LSB | not finished | 0.034 LSB | A, linearity |
+| Endpoint INL | within 1 LSB | 0.014 LSB | not finished | 0.037 LSB | A, linearity |
+| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.38 LSB (samples 2 to 19) | not finished | | A, mismatch |
+| Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.011 % | 0.0013 % | 0.045 % | A, fullscale |
+| SUM - DUMP, codes 1 to 255 | 100 uV or less | 26 uV | not finished | 61 uV | A, linearity |
+| VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 206 mV | not finished | 89 mV | A, linearity |
+| Midscale carry settling, worse direction | 1 us or less | 1.41 us (missed) | 1.90 us (missed) | 1.58 us (missed) | A, settling |
+| IREF during the carry, lowest | 50 mV or more | 73.5 mV | 69.8 mV | 79.8 mV | A, settling |
+| Loop phase margin, worst of 10 codes | 55 deg or more | 73.3 deg, crossover 1.87 MHz | | | B, loop |
+| OTA open-loop gain | 70 dB or more | 82.7 dB, 12.7 uA | | | B, ota |
+| Drain-end I_REF/I_Dsat | 0.85 to 0.95 | 0.907 | | | B, gatebias |
+| VG rail output resistance, recovery | 1.3 kOhm, 0.1 us | 931 Ohm, 0.060 us | | | B, gatebias |
+| DUMP over a 0 to 20 uA load | 0.19 to 0.26 V | 0.219 to 0.232 V | | | B, dumpref |
+| Bias core supply current | 6 uA or less | 2.47 uA | | | B, bias |
+| Supply current, worst of codes 0, 128, 255 | 80 uA or less | 42.8 uA (code 0) | | | C, supply |
+| Function, 40 codes, worst settled error | 6.1 LSB | 0.058 LSB | | | C, function |
+| Start-up after a 1 us supply ramp | 50 us or less | 35.9 us | | | C, startup |
 
-The slow_cold corner and the mismatch samples are not closed. The slow_cold
-DC sweep of the whole circuit does not finish within its 6-minute run limit,
-and a step from code 0 to a high code takes about 7 us to recover
-(doc/failures.rst). Both are listed in signoff/pending, with every row that
-is not built yet.
+The slow_cold corner is not closed. Its whole-circuit DC sweep does not
+finish within the 6-minute run limit, the midscale carry settles too slowly
+at every corner, and a step from code 0 to a high code takes about 7 us to
+recover (doc/failures.rst). All are listed in signoff/pending, with every row
+that is not built yet.
 
 ## 3 Use
 
