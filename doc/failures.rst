@@ -45,3 +45,11 @@ near 8 us (tt, ``build/work`` debug run of the settling deck with codes 0 and
 The function bench now loads a code every 10 us, and the recovery itself is
 still open: it needs a VC floor or a keep-alive current through MC at code 0,
 and more slew current at ``out1``. It is listed in ``signoff/pending``.
+
+2.2 Midscale carry over 1 us
+----------------------------
+With the OTA as committed, the midscale carry settles in 1.41 us at tt,
+1.90 us at slow_cold and 1.58 us at fast_hot (clean-clone CI run), where an
+earlier cut of the same OTA settled in 0.58 us at tt. The cause is the same
+small slew current at the first-stage output as in 2.1. The settling row is
+listed in ``signoff/pending`` until the OTA gets more slew current there.
