@@ -55,7 +55,7 @@ Every figure below is from the schematic (no layout is drawn yet). Run A is
 `bash .ci/run` (`signoff run signoff/husmo.toml`) on a clean clone of commit
 "Sweep benches: 6-minute run limit", 2026-12-24. Run B is `signoff sim` of
 the block benches at tt on the commit before it, whose bias chain is the
-same. Run C is a design run of the same decks with an earlier OTA. Corners
+same. Corners
 are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
 1.32 V, 125 C).
 
@@ -69,15 +69,15 @@ are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
 | VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 206 mV | not finished | 89 mV | A, linearity |
 | Midscale carry settling, worse direction | 1 us or less | 1.41 us (missed) | 1.90 us (missed) | 1.58 us (missed) | A, settling |
 | IREF during the carry, lowest | 50 mV or more | 73.5 mV | 69.8 mV | 79.8 mV | A, settling |
-| Loop phase margin, worst of 10 codes | 55 deg or more | 73.3 deg, crossover 1.87 MHz | | | B, loop |
-| OTA open-loop gain | 70 dB or more | 82.7 dB, 12.7 uA | | | B, ota |
+| Loop phase margin, worst of 10 codes | 55 deg or more | | | 59.1 deg (worst corner) | A, loop |
+| OTA open-loop gain | 70 dB or more | 82.7 dB | | 71.4 dB (worst corner) | A, ota |
 | Drain-end I_REF/I_Dsat | 0.85 to 0.95 | 0.907 | | | B, gatebias |
 | VG rail output resistance, recovery | 1.3 kOhm, 0.1 us | 931 Ohm, 0.060 us | | | B, gatebias |
 | DUMP over a 0 to 20 uA load | 0.19 to 0.26 V | 0.219 to 0.232 V | | | B, dumpref |
 | Bias core supply current | 6 uA or less | 2.47 uA | | | B, bias |
-| Supply current, worst of codes 0, 128, 255 | 80 uA or less | 42.8 uA (code 0) | | | C, supply |
-| Function, 40 codes, worst settled error | 6.1 LSB | 0.058 LSB | | | C, function |
-| Start-up after a 1 us supply ramp | 50 us or less | 35.9 us | | | C, startup |
+| Supply current, worst of codes 0, 128, 255 | 80 uA or less | 42.4 uA | | | A, supply |
+| Function, 40 codes, worst settled error | 6.1 LSB | 0.022 LSB | | 0.121 LSB (worst corner) | A, function |
+| Start-up after 1 us and 1 ms supply ramps | 50 us or less | | | 37.3 us (worst corner and ramp) | A, startup |
 
 The slow_cold corner is not closed. Its whole-circuit DC sweep does not
 finish within the 6-minute run limit, the midscale carry settles too slowly
