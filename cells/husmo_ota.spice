@@ -183,11 +183,11 @@ xcc      comp     OUT          cap_cmim w=24.5u l=24.5u
 * ------------------------------------------------------------------------------
 * Start-up
 * ------------------------------------------------------------------------------
-* The sink gates carry about 140 pF, which the sink diode alone charges in
-* some 80 us. A kick of 2 uA charges them while bias_sink is low and switches
-* itself off in steady state with a current margin of about 3.6.
+* The sink gates carry about 140 pF and the mirror gates about 14 pF, which
+* the bias diodes alone charge in some 80 us. Each helper switches itself off
+* in steady state with a current margin of 2.5 to 3.6.
 *
-* sink bias kick
+* sink bias kick, 2 uA while bias_sink is low
 xkick0  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xkick1  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xkick2  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -197,4 +197,10 @@ xkicks  kick     kick_en      bias_sink VSS  sg13_lv_nmos w=2u l=1u as=0.96p ad=
 * a few tens of millivolts under the final bias_sink
 xkickp  kick_en  IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xkickn  kick_en  bias_sink    VSS      VSS  sg13_lv_nmos w=1u l=25u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* mirror pull-down, 2 uA while node mirror is within about 0.35 V of VDD
+xpulls  pull_en  mirror       VDD      VDD  sg13_lv_pmos w=0.5u l=5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xpullp  pull_en  bias_out     VSS      VSS  sg13_lv_nmos w=0.6u l=8u as=0.288p ad=0.288p ps=2.16u pd=2.16u
+xpullw  pull     pull_en      mirror   VDD  sg13_lv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xpull0  pull     bias_out     VSS      VSS  sg13_lv_nmos w=10u l=4u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xpull1  pull     bias_out     VSS      VSS  sg13_lv_nmos w=10u l=4u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 .ends husmo_ota
