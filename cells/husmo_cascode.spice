@@ -4,7 +4,7 @@
 * MC carries the sum current from OUT into SUM with its gate on VC. W/L 20 in
 * four 10u x 2u fingers: at code 255 (19.92 uA) and slow_cold VC sits near
 * 0.53 V, 0.25 V under the OTA's ceiling of VDD - 0.3 V, and at code 1 and
-* fast_hot near 0.21 V, above its floor of 0.1 V. At midscale and tt MC runs
+* fast_hot near 0.19 V, above its floor of 0.1 V. At midscale and tt MC runs
 * at IC 0.6 (gm/ID 22, L=2u tables). Fingers stay at 10 um, where the model's
 * threshold is lowest.
 *
@@ -12,9 +12,10 @@
 * with the code current to about 200 kHz at code 1, under the loop crossover,
 * and the phase margin there drops to about 15 degrees. With CFF the path from
 * VC to SUM flattens to CFF/(CFF + C_SUM) above that pole, about half of its
-* DC value gm_MC/(gm_MC + G_ladder), so the loop stays near a single
-* integrator at every code. 3 pF against the 2.8 pF of SUM keeps the phase
-* dip of that pole-zero pair under 14 degrees (codes 8 to 32).
+* DC value gm_MC/(gm_MC + G_ladder), so the loop stays close to a single
+* integrator at every code. 3 pF is matched to about 3.5 pF on SUM; a smaller
+* CFF deepens the phase dip of this pole-zero pair and a larger one loads the
+* OTA output.
 
 .subckt husmo_cascode OUT SUM VC VSS
 xmc0 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
