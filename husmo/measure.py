@@ -205,6 +205,25 @@ def unity_crossings(frequency, gain):
     return crossings
 
 
+def double_injection(voltage_ratio, current_ratio):
+    """Loop gain of one break from its voltage and current injection ratios.
+
+    voltage_ratio is Tv = -v(return side)/v(driven side) under a series
+    voltage source, and current_ratio is Ti = i(into return side)/i(into
+    driven side) under a shunt current source at the same point. Their
+    combination (Tv Ti - 1)/(Tv + Ti + 2) is exact for any loading of the
+    break (R.D. Middlebrook, "Measurement of loop gain in feedback systems",
+    section "Simultaneous voltage and current injection").
+    """
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    if tv.shape != ti.shape:
+        raise MeasureError(f"{tv.size} voltage ratios against {ti.size} current ratios")
+    if not (np.all(np.isfinite(tv)) and np.all(np.isfinite(ti))):
+        raise MeasureError("an injection ratio is not finite")
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
 def phase_margin(frequency, gain):
     """Worst (phase margin, crossover frequency), or None where |T| never falls through 1."""
     crossings = unity_crossings(frequency, gain)

@@ -238,3 +238,48 @@ def test_bad_frequency_axis():
         measure.phase_margin(np.array([0.0, 1.0, 2.0]), np.array([2.0, 1.0, 0.5]))
     with pytest.raises(measure.MeasureError):
         measure.phase_margin(np.array([3.0, 2.0, 1.0]), np.array([2.0, 1.0, 0.5]))
+
+
+# ------------------------------------------------------------------------------
+# Double injection
+# ------------------------------------------------------------------------------
+def loaded_break(frequency, gain, ratio):
+    """Tv and Ti of a break whose return side has za = ratio * zb."""
+    return gain + ratio, (1 + gain) / ratio
+
+
+@pytest.mark.parametrize("ratio", [0.3, 1.0, 2.5])
+def test_double_injection_is_exact_for_a_loaded_break(ratio):
+    open_loop = two_pole(FREQUENCY, 1e4, 1e3, 3e6)
+    tv, ti = loaded_break(FREQUENCY, open_loop, ratio)
+    loop = measure.double_injection(tv, ti)
+    np.testing.assert_allclose(loop, open_loop / (1 + ratio), rtol=1e-9)
+
+
+def test_unloaded_formula_misreads_a_loaded_break():
+    # a resistive return side into a capacitive driven side: za/zb = s R C,
+    # 1 at the 1 MHz crossover, so the break adds a pole that the ratio
+    # (Tv Ti - 1)/(Ti + 1) cannot see, since it gives the amplifier's own gain
+    open_loop = 1e4 / (1 + 1j * FREQUENCY / 1e2)
+    ratio = 1j * FREQUENCY / 1e6
+    tv, ti = loaded_break(FREQUENCY, open_loop, ratio)
+    true_margin, _ = measure.phase_margin(FREQUENCY, measure.double_injection(tv, ti))
+    naive_margin, _ = measure.phase_margin(FREQUENCY, (tv * ti - 1) / (ti + 1))
+    expected, _ = measure.phase_margin(FREQUENCY, open_loop / (1 + ratio))
+    assert true_margin == pytest.approx(expected, abs=0.05)
+    assert naive_margin == pytest.approx(90, abs=0.5)
+    assert naive_margin > true_margin + 20
+
+
+def test_double_injection_sign():
+    tv, ti = loaded_break(FREQUENCY, two_pole(FREQUENCY, 1e4, 1e3, 3e6), 1.0)
+    assert measure.phase_margin(FREQUENCY, measure.double_injection(tv, ti))[0] > 0
+    assert measure.phase_margin(FREQUENCY, measure.double_injection(-tv, -ti)) is None or \
+        measure.phase_margin(FREQUENCY, measure.double_injection(-tv, -ti))[0] < 0
+
+
+def test_double_injection_rejects_bad_input():
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection(np.ones(3), np.ones(4))
+    with pytest.raises(measure.MeasureError):
+        measure.double_injection(np.array([1.0, np.nan]), np.ones(2))
