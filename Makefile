@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := linearity fullscale supply function
 
-.PHONY: all tables decks typical bench test pytest signoff pending plots clean
+.PHONY: all tables decks typical bench test pytest signoff pending plots area clean
 
 all: tables decks
 
@@ -46,6 +46,9 @@ pending:
 
 plots:
 	$(PYTHON) scripts/plots.py
+
+area:
+	$(PYTHON) scripts/area.py
 
 clean:
 	rm -rf build
