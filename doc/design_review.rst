@@ -142,3 +142,56 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
        the ideal code current.
      - ``startup`` and ``settling`` liveness in ``husmo.post``; planted fault
        not built yet
+   * - R13
+     - The loop deck combined its two injections as (Tv Ti - 1)/(Ti + 1),
+       which is the OTA's unloaded gain. The true margin at code 128 was
+       26 deg at tt and 5 deg at slow_cold, with the OTA's output-stage pole
+       at the crossover, and the carry rang at 2.4 to 3 MHz.
+     - serious
+     - Middlebrook's (Tv Ti - 1)/(Tv + Ti + 2) in ``husmo.measure``, tested
+       on a loaded break; a code without a crossover fails the row; the loop
+       is re-compensated.
+     - ``loop.phase_margin_deg`` (at least 55, ten codes, every corner),
+       ``settling.settle_us``
+   * - R14
+     - At code 0 no current flows in MC, so VC rails and SUM floats. A step
+       to code 255 then drives IREF to -17 mV and the output to 56 uA, and
+       it settles only after 3.4 to 5.9 us.
+     - serious
+     - MC keeps conducting at code 0, so the loop never opens.
+     - ``step.settle_us`` (at most 2), ``step.iref_min_mv`` (at least 50),
+       ``step.overshoot_pct`` (at most 25), every corner; function bench
+       with a code every 2 us
+   * - R15
+     - One pending key covered every row of the specification check, so any
+       miss, even of a met row, ended as SIGNOFF OPEN.
+     - serious
+     - Each pending row names its own row and the corner and figure that
+       miss; met rows have none.
+     - ``signoff/pending``; the planted bias core without start-up fails CI's
+       sign-off run
+   * - R16
+     - At -40 C the OTA needed gmin stepping and the whole circuit fell back
+       to a transient operating point, so the slow_cold sweeps and mismatch
+       samples ran past their limit.
+     - serious
+     - Every block converges at every corner without the fallback.
+     - ``linearity`` and ``mismatch`` at slow_cold within their run limit, no
+       transient-fallback note in the sign-off log
+   * - R17
+     - The 80 um / 4 um mirror sink of the transient benches carried
+       18.3 uA at the 96 mV that IREF rests at, out of saturation.
+     - minor
+     - Every bench gives a 20 uA reference within 1 % with 50 MOhm and
+       0.5 pF, and the lowest IREF is judged against 50 mV.
+     - ``settling.iref_min_mv``, ``step.iref_min_mv``
+   * - R18
+     - The VG rail's PMOS-pass regulator had no stability row.
+     - minor
+     - A rail bench measures its loop gain by the same double injection.
+     - ``rail.phase_margin_deg`` (at least 55, every corner)
+   * - R19
+     - The MIM capacitors take about 53,000 um2, three times the ladder.
+     - minor
+     - None required. Each block's estimated area is given in the README.
+     - ``make area``
