@@ -27,11 +27,17 @@ rb2 0   b2 {rbit}
 rb1 0   b1 {rbit}
 rb0 0   b0 {rbit}
 
-* reference sink, an NMOS mirror fed by the bench's 20 uA
+* Reference sink, 20 uA with 50 MOhm and 0.5 pF of mirror output, as in the
+* DC benches. A reference on the same supply comes up with it, so its current
+* scales with VDD during the ramp. Its current also falls to zero as IREF
+* reaches ground, like a mirror output whose knee lies well under the 50 mV at
+* which IREF is judged, so that a DAC that has not started yet cannot pull
+* IREF hundreds of volts negative. At the DC point (IREF near 90 mV) it sinks
+* 20 uA within 1e-5.
 vrefm ref refs 0
-iref  vdd rd 20u
-xmr1  rd   rd 0 0 sg13_lv_nmos w=80u l=4u as=38.4p ad=38.4p ps=160.96u pd=160.96u
-xmr2  refs rd 0 0 sg13_lv_nmos w=80u l=4u as=38.4p ad=38.4p ps=160.96u pd=160.96u
+biref refs 0 i = 20u*v(vdd)/{vdd}*tanh(v(refs)/10m)
+rref  refs 0 50meg
+cref  refs 0 0.5p
 
 * next stage holding OUT, biased from the same supply
 bout  outs 0 v = v(vdd)*{vout_bias/vdd}
@@ -46,7 +52,7 @@ xdut vdd 0 ref out b7 b6 b5 b4 b3 b2 b1 b0 husmo
 .control
 set wr_singlescale
 set wr_vecnames
-save i(bout) i(vrefm) v(vdd)
+save i(bout) i(vrefm) v(vdd) v(ref)
 
 * final value, DC run at full supply
 alterparam full = 1
@@ -63,6 +69,7 @@ reset
 run
 let iout = -i(bout)
 let vdd  = v(vdd)
-wrdata startup.dat iout vdd
+let viref = v(ref)
+wrdata startup.dat iout vdd viref
 .endc
 .end

@@ -390,6 +390,13 @@ def startup(folder, args, figures):
 
     seconds = measure.settling_time(time, current, ramp_end, time[-1], final, LSB / 2)
 
+    # IREF is judged once the output has first come within the liveness band
+    # of its final value. Before that the DAC draws no reference current, and
+    # the bench's sink drops out as a real one would.
+    viref = record.column("viref")
+    working = (time >= ramp_end) & (np.abs(current - final) <= TOLERANCE)
+    iref_min = float(np.min(viref[np.argmax(working):])) if np.any(working) else 0.0
+
     # liveness
     reasons = []
     if reference_off(reference):
@@ -403,11 +410,14 @@ def startup(folder, args, figures):
     if reasons:
         figures.dead("; ".join(reasons))
         figures.add("settle_us", FAIL)
-    elif seconds is None:
+        figures.add("iref_min_mv", 0.0)
+        return
+    if seconds is None:
         figures.note("output never stays within 0.5 LSB of the DC final")
         figures.add("settle_us", FAIL)
     else:
         figures.add("settle_us", seconds * 1e6)
+    figures.add("iref_min_mv", iref_min * 1e3)
 
 
 def function(folder, args, figures):
@@ -487,6 +497,48 @@ def loop(folder, args, figures):
             figures.add(f"pm_c{code}_deg", margins[code][0])
 
 
+def rail(folder, args, figures):
+    codes = args.codes
+    if len(set(codes)) != len(codes):
+        raise PostError("a code is listed twice")
+    finals = dc_finals(read_table(folder / "rail_dc.dat"), codes)
+    tables = {code: read_table(folder / f"rail_c{code}.dat") for code in codes}
+
+    # Middlebrook's combination of the two injections at the pass-device gate
+    margins = {}
+    gains = {}
+    for code, table in tables.items():
+        try:
+            gain = measure.double_injection(table.complex_column("tv"), table.complex_column("ti"))
+            result = measure.phase_margin(table.scale, gain)
+        except measure.MeasureError as error:
+            raise PostError(f"{table.path}: {error}") from None
+        gains[code] = abs(gain[0])
+        if result is None:
+            figures.note(f"code {code}: |T| stays below 1 at every frequency (|T| = {gains[code]:.3g} "
+                         f"at {table.scale[0]:.3g} Hz), so the rail has no loop to speak of")
+            margins[code] = (0.0, None)
+        else:
+            margins[code] = result
+
+    # liveness
+    reasons = [reason for reason in (off_ideal(finals[code], code) for code in codes) if reason]
+    if reasons:
+        figures.dead("; ".join(reasons))
+        figures.add("phase_margin_deg", 0.0)
+        return
+
+    worst = min(codes, key=lambda code: margins[code][0])
+    figures.add("phase_margin_deg", margins[worst][0])
+    figures.add("phase_margin_worst_code", worst)
+    for code in codes:
+        margin, crossover = margins[code]
+        figures.add(f"pm_c{code}_deg", margin)
+        figures.add(f"gain_c{code}_db", 20 * math.log10(max(gains[code], 1e-300)))
+        if crossover is not None:
+            figures.add(f"crossover_c{code}_mhz", crossover * 1e-6)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -549,6 +601,10 @@ def parser():
     bench = benches.add_parser("loop", parents=[common])
     bench.add_argument("--codes", type=code_list, required=True)
     bench.set_defaults(handler=loop)
+
+    bench = benches.add_parser("rail", parents=[common])
+    bench.add_argument("--codes", type=code_list, required=True)
+    bench.set_defaults(handler=rail)
     return top
 
 

@@ -32,9 +32,11 @@ ARGUMENTS = {
     "startup": ["startup", "--ramp-start", "1e-6", "--ramp-us", "1"],
     "function": ["function", "--codes", FUNCTION_CODES, "--period", "1e-6", "--start", "0.5e-6"],
     "loop": ["loop", "--codes", "1,128,255"],
+    "rail": ["rail", "--codes", "0,128,255"],
 }
 ARGUMENTS["settling_dc"] = ARGUMENTS["settling"]
 ARGUMENTS["loop_dc"] = ARGUMENTS["loop"]
+ARGUMENTS["rail_dc"] = ARGUMENTS["rail"]
 
 
 # ------------------------------------------------------------------------------
@@ -249,6 +251,17 @@ def test_startup_ramp_from_environment(run, monkeypatch, capsys):
 def test_startup_dead(run, case):
     code, figures, err = run("startup", case)
     assert code == 0 and "dead:" in err and figures["settle_us"] == 999
+    if case == "startup_dead":
+        assert figures["iref_min_mv"] == 0
+
+
+@pytest.mark.parametrize("case", ["startup_ok", "startup_iref_late"])
+def test_startup_iref_after_the_output_works(run, case):
+    # 20 mV at 3 us comes before the output reaches its band (3.82 us); the
+    # later dips are 60 and 75 mV, in either order
+    code, figures, _ = run("startup", case)
+    assert code == 0
+    assert figures["iref_min_mv"] == pytest.approx(60, abs=1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -317,6 +330,85 @@ def test_loop_written_by_ngspice(capsys, monkeypatch):
     margin, crossover = two_pole_margin(1000, 1e3, 5e6)
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.05)
     assert figures["crossover_128_mhz"] == pytest.approx(crossover * 1e-6, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Rail loop gain
+# ------------------------------------------------------------------------------
+def rail_margin(gain, first, second, loading):
+    return two_pole_margin(gain / (1 + loading), first, second)
+
+
+@pytest.mark.parametrize("case, gains", [
+    ("rail_worst_first", make_cases.RAIL_WORST_FIRST),
+    ("rail_worst_last", make_cases.RAIL_WORST_LAST),
+])
+def test_rail_worst_code(run, case, gains):
+    code, figures, _ = run("rail", case)
+    assert code == 0
+    expected = {value: rail_margin(*gains[value]) for value in gains}
+    worst = min(expected, key=lambda value: expected[value][0])
+    assert figures["phase_margin_deg"] == pytest.approx(expected[worst][0], abs=0.05)
+    assert figures["phase_margin_worst_code"] == worst
+    for value, (margin, crossover) in expected.items():
+        assert figures[f"pm_c{value}_deg"] == pytest.approx(margin, abs=0.05)
+        assert figures[f"crossover_c{value}_mhz"] == pytest.approx(crossover * 1e-6, rel=1e-3)
+        gain, _, _, loading = gains[value]
+        assert figures[f"gain_c{value}_db"] == pytest.approx(20 * math.log10(gain / (1 + loading)), abs=0.01)
+
+
+def test_rail_loaded_break_differs_from_the_amplifier(run):
+    # the amplifier alone, which the voltage ratio or the unloaded formula
+    # reads, crosses higher and with less margin at code 0
+    _, figures, _ = run("rail", "rail_worst_first")
+    unloaded, _ = two_pole_margin(*make_cases.RAIL_WORST_FIRST[0][:3])
+    assert figures["pm_c0_deg"] - unloaded > 5
+
+
+def test_rail_without_crossing_fails(run):
+    code, figures, err = run("rail", "rail_no_crossing")
+    assert code == 0 and "code 128" in err
+    assert figures["phase_margin_deg"] == 0 and figures["phase_margin_worst_code"] == 128
+    assert "crossover_c128_mhz" not in figures
+
+
+def test_rail_gain_left_at_top(run):
+    code, _, err = run("rail", "rail_high")
+    assert code != 0 and "rail_c128" in err
+
+
+def test_rail_dead(run):
+    code, figures, err = run("rail", "rail_dead")
+    assert code == 0 and "dead:" in err and figures == {"phase_margin_deg": 0}
+
+
+def subcircuit(path, name):
+    """Device lines of one subcircuit, comments and continuations joined."""
+    lines, inside = [], False
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".subckt " + name.lower() + " "):
+            inside = True
+            continue
+        if inside and line.lower().startswith(".ends"):
+            return lines
+        if inside and line.strip() and not line.startswith("*"):
+            if line.startswith("+"):
+                lines[-1] += " " + line[1:].strip()
+            else:
+                lines.append(" ".join(line.split()))
+    raise AssertionError(f"{name} not found in {path}")
+
+
+def test_rail_cut_is_the_gate_bias_cell():
+    cell = subcircuit(ROOT / "cells" / "husmo_gatebias.spice", "husmo_gatebias")
+    cut = subcircuit(ROOT / "benches" / "rail.sp", "husmo_gatebias_cut")
+    renamed = []
+    for line in cell:
+        fields = ["PR" if field == "P" else field for field in line.split()]
+        if fields[0] == "xpass":
+            fields[2] = "PD"
+        renamed.append(" ".join(fields))
+    assert cut == renamed
 
 
 # ------------------------------------------------------------------------------

@@ -256,21 +256,35 @@ def supply_cases(root):
 # Start-up
 # ------------------------------------------------------------------------------
 STARTUP_FINAL = 9.98e-6
+STARTUP_IREF  = 0.090
 
 
-def startup(folder, final=STARTUP_FINAL, moves=True):
-    """Output stays at zero until 2.3 us, then rises with a 0.5 us time constant."""
+def dip(time, at, depth):
+    """A 0.2 us wide dip of IREF at time at, down to depth in V."""
+    return np.where(np.abs(time - at) < 0.1e-6, depth - STARTUP_IREF, 0.0)
+
+
+def startup(folder, final=STARTUP_FINAL, moves=True, dips=((5e-6, 0.060), (8e-6, 0.075))):
+    """Output stays at zero until 2.3 us, then rises with a 0.5 us time constant.
+
+    It enters the liveness band (6.1 LSB) at 3.82 us. IREF sits at 90 mV from
+    2 us, dips to 20 mV at 3 us, before that, and to the given depths after it.
+    """
     time = np.arange(0, 10e-6 + 1e-12, 20e-9)
     current = np.where(time > 2.3e-6, STARTUP_FINAL * (1 - np.exp(-(time - 2.3e-6) / 0.5e-6)), 0.0)
     if not moves:
         current = np.zeros(time.size)
     supply = 1.2 * np.clip((time - 1e-6) / 1e-6, 0, 1)
-    write(folder, "startup.dat", [("time", time), ("iout", current), ("vdd", supply)])
+    iref = np.where(time > 2e-6, STARTUP_IREF, 0.0) + dip(time, 3e-6, 0.020)
+    for at, depth in dips:
+        iref = iref + dip(time, at, depth)
+    write(folder, "startup.dat", [("time", time), ("iout", current), ("vdd", supply), ("viref", iref)])
     write(folder, "startup_dc.dat", [("v-sweep", [1.2]), ("code", [128]), ("iout", [final]), ("iref", [20e-6])])
 
 
 def startup_cases(root):
     startup(root / "startup_ok")
+    startup(root / "startup_iref_late", dips=((5e-6, 0.075), (8e-6, 0.060)))
     startup(root / "startup_dead", final=0.0, moves=False)
     startup(root / "startup_stuck", moves=False)
 
@@ -337,6 +351,41 @@ def loop_cases(root):
 
 
 # ------------------------------------------------------------------------------
+# Rail loop gain
+# ------------------------------------------------------------------------------
+def rail(folder, gains, finals=None):
+    """gains maps each code to (DC gain G0, first pole, second pole, za/zb).
+
+    G is the two-pole amplifier gain and k = za/zb the loading of the break,
+    so the loop gain is T = G/(1 + k). The injections give Tv = G + k and
+    Ti = (1 + G)/k, which the unloaded formula (Tv Ti - 1)/(Ti + 1) would
+    read as G.
+    """
+    codes = list(gains)
+    for code, (gain, first, second, loading) in gains.items():
+        amplifier = two_pole(gain, first, second)
+        voltage = amplifier + loading
+        current = (1 + amplifier) / loading
+        write(folder, f"rail_c{code}.dat", [("frequency", LOOP_FREQUENCY), ("tv", voltage.real), ("tv", voltage.imag),
+                                             ("ti", current.real), ("ti", current.imag)])
+    finals = finals or {code: code / 256 * REFERENCE for code in codes}
+    write(folder, "rail_dc.dat", [("point", range(len(codes))), ("code", codes),
+                                  ("iout", [finals[code] for code in codes]), ("vg", [0.45] * len(codes))])
+
+
+RAIL_WORST_FIRST = {0: (300, 5e3, 2e6, 1.0), 128: (300, 5e3, 4e6, 1.0), 255: (200, 5e3, 6e6, 0.5)}
+RAIL_WORST_LAST = {0: (200, 5e3, 6e6, 0.5), 128: (300, 5e3, 4e6, 1.0), 255: (300, 5e3, 2e6, 1.0)}
+
+
+def rail_cases(root):
+    rail(root / "rail_worst_first", RAIL_WORST_FIRST)
+    rail(root / "rail_worst_last", RAIL_WORST_LAST)
+    rail(root / "rail_no_crossing", {0: (300, 5e3, 2e6, 1.0), 128: (1.5, 5e3, 4e6, 1.0), 255: (200, 5e3, 6e6, 0.5)})
+    rail(root / "rail_high", {0: (300, 5e3, 2e6, 1.0), 128: (1e12, 5e3, 1e9, 1.0), 255: (200, 5e3, 6e6, 0.5)})
+    rail(root / "rail_dead", RAIL_WORST_FIRST, finals={0: 0.0, 128: 0.0, 255: 0.0})
+
+
+# ------------------------------------------------------------------------------
 # Broken inputs
 # ------------------------------------------------------------------------------
 BROKEN = {
@@ -349,6 +398,8 @@ BROKEN = {
     "function": ("function_early", "function.dat"),
     "loop": ("loop_worst_first", "loop_c128.dat"),
     "loop_dc": ("loop_worst_first", "loop_dc.dat"),
+    "rail": ("rail_worst_first", "rail_c128.dat"),
+    "rail_dc": ("rail_worst_first", "rail_dc.dat"),
 }
 GARBLING = ("missing", "empty", "header", "text", "nan", "short")
 
@@ -363,7 +414,7 @@ def broken_cases(root):
 # Main
 # ------------------------------------------------------------------------------
 BUILDERS = (linearity_cases, fullscale_cases, settling_cases, supply_cases, startup_cases,
-            function_cases, loop_cases, broken_cases)
+            function_cases, loop_cases, rail_cases, broken_cases)
 
 
 def build(root):
@@ -375,7 +426,7 @@ def build(root):
 def clean(root):
     for folder in Path(root).iterdir():
         if folder.is_dir() and folder.name.split("_")[0] in {
-            "linearity", "fullscale", "settling", "supply", "startup", "function", "loop", "broken",
+            "linearity", "fullscale", "settling", "supply", "startup", "function", "loop", "rail", "broken",
         }:
             shutil.rmtree(folder)
 
