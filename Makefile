@@ -5,8 +5,9 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := linearity fullscale supply function
+CROSSING_BENCHES := bias gatebias dumpref ota rail fullscale
 
-.PHONY: all tables decks typical bench test pytest signoff pending plots clean
+.PHONY: all tables decks typical bench crossings test pytest signoff pending plots clean
 
 all: tables decks
 
@@ -27,6 +28,17 @@ typical: decks
 
 bench: decks
 	signoff sim signoff/husmo.toml $(BENCH) --corner $(CORNER)
+
+# Block benches at every crossing corner, two runs at a time. Not part of
+# `make test`, because the configuration lives outside signoff/.
+crossings:
+	@mkdir -p build/crossings
+	@failed=""; for bench in $(CROSSING_BENCHES); do \
+	    signoff sim crossings/husmo_crossings.toml $$bench -j 2 --out build/crossings/$$bench \
+	        > build/crossings/$$bench.txt 2>&1 || failed="$$failed $$bench"; \
+	    cat build/crossings/$$bench.txt; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings: signoff sim failed for$$failed"; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -207,9 +207,11 @@ def reference_off(reference):
 def linearity(folder, args, figures):
     table = read_table(folder / "linearity.dat")
 
-    # The sweep may step between whole codes; only whole codes are judged.
+    # The sweep may step between whole codes and run either way; only whole
+    # codes are judged, in code order.
     whole = np.abs(table.column("code") - np.rint(table.column("code"))) < 1e-3
     table = table.rows_where(whole)
+    table = table.rows_where(np.argsort(table.column("code"), kind="stable"))
     code = table.column("code")
     current = table.column("iout")
     if len(table) != CODES:

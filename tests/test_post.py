@@ -90,7 +90,7 @@ def test_cases_match_their_generator(tmp_path):
 # ------------------------------------------------------------------------------
 # Linearity
 # ------------------------------------------------------------------------------
-@pytest.mark.parametrize("case", ["linearity_planted", "linearity_substeps"])
+@pytest.mark.parametrize("case", ["linearity_planted", "linearity_substeps", "linearity_downward"])
 def test_linearity_planted_step(run, case):
     code, figures, err = run("linearity", case)
     assert code == 0 and "dead" not in err

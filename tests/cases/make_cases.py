@@ -146,6 +146,10 @@ def linearity_cases(root):
     (root / "linearity_substeps").mkdir(parents=True, exist_ok=True)
     (root / "linearity_substeps" / "linearity.dat").write_text("\n".join(mixed) + "\n")
 
+    # the same sweep run from code 255 down
+    (root / "linearity_downward").mkdir(parents=True, exist_ok=True)
+    (root / "linearity_downward" / "linearity.dat").write_text("\n".join(planted[:2] + planted[:1:-1]) + "\n")
+
     # 255 rows
     good = root / "linearity_early"
     short = root / "linearity_rows"
