@@ -47,7 +47,7 @@ xdut vdd 0 ref out b7 b6 b5 b4 b3 b2 b1 b0 husmo
 set wr_singlescale
 set wr_vecnames
 save v(code) i(vout) i(vrefm) i(vdd) v(xdut.vc) v(xdut.sum) v(xdut.dump) v(ref) v(vdd)
-dc vcode 0 255 1
+dc vcode 255 0 -1
 let code  = v(code)
 let iout  = -i(vout)
 let iref  = i(vrefm)
