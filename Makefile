@@ -38,7 +38,7 @@ crossings:
 	        > build/crossings/$$bench.txt 2>&1 || failed="$$failed $$bench"; \
 	    cat build/crossings/$$bench.txt; \
 	done; \
-	if [ -n "$$failed" ]; then echo "crossings: signoff sim failed for$$failed"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "crossings: a row missed, or a run failed, in$$failed"; exit 1; fi
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -47,6 +47,10 @@ xdut vdd 0 ref out b7 b6 b5 b4 b3 b2 b1 b0 husmo
 set wr_singlescale
 set wr_vecnames
 save v(code) i(vout) i(vrefm) i(vdd) v(xdut.vc) v(xdut.sum) v(xdut.dump) v(ref) v(vdd)
+* Swept from code 255 down. At code 0 MC carries no current, VC rails and
+* SUM floats, and an operating point found from zero there falls back to
+* ngspice's transient run at slow_cold, where code 255 needs only dynamic gmin
+* stepping.
 dc vcode 255 0 -1
 let code  = v(code)
 let iout  = -i(vout)
