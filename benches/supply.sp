@@ -11,9 +11,11 @@ Husmo supply current at codes 0, 128 and 255
 * supply
 vdd vdd 0 {vdd}
 
-* code 0 until 10 us, 128 until 20 us, then 255
-vb7 b7s 0 pwl(0 0 10u 0 {10u+edge} {vdd})
-vb6 b6s 0 pwl(0 0 20u 0 {20u+edge} {vdd})
+* code 255 until 10 us, 128 until 20 us, then 0. The run starts at code 255,
+* because at code 0 the OTA loop is open and the operating point from zero
+* falls back to source stepping and a transient run.
+vb7 b7s 0 pwl(0 {vdd} 20u {vdd} {20u+edge} 0)
+vb6 b6s 0 pwl(0 {vdd} 10u {vdd} {10u+edge} 0)
 rb7 b7s b7 {rbit}
 rb6 b6s b6 {rbit}
 rb5 b6s b5 {rbit}
