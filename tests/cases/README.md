@@ -8,7 +8,7 @@ Every folder but one is written by make_cases.py, whose first line in each data 
 
 | Prefix | Content |
 |---|---|
-| linearity_, fullscale_, settling_, supply_, startup_, function_, loop_ | signals with a known answer, a worst value placed first and last, and dead circuits |
+| linearity_, fullscale_, settling_, supply_, startup_, function_, loop_, rail_ | signals with a known answer, a worst value placed first and last, and dead circuits |
 | broken_ | a good folder cut to six rows, with one file missing, empty, without rows, or holding text, nan or a short row |
 
 After a change to make_cases.py, it is run again from the project root (`python3 tests/cases/make_cases.py`). A test fails while the committed folders differ from what the script writes.
