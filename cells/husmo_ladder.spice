@@ -111,26 +111,4 @@ xdu  d2 SUM DUMP VG GS7 GD7 GS7 GS7 GS7 GS7 GS7 GS7 GD7 GD7 GD7 GD7 GD7 GD7
 xr1  n2 VG IREF VSS husmo_ladder_quad
 xup  n2 SUM DUMP VG GS6 GD6 GS5 GS4 GS3 GS2 GS1 GS0 GD5 GD4 GD3 GD2 GD1 GD0
 +    VSS VG VSS husmo_ladder_upper
-
-* wire loads, estimated for a 150 um x 120 um array
-xwsum  SUM  VSS cparasitic c=120f
-xwdump DUMP VSS cparasitic c=120f
-xwiref IREF VSS cparasitic c=60f
-xwvg   VG   VSS cparasitic c=150f
-xwgs7  GS7  VSS cparasitic c=150f
-xwgd7  GD7  VSS cparasitic c=150f
-xwgs6  GS6  VSS cparasitic c=100f
-xwgd6  GD6  VSS cparasitic c=100f
-xwgs5  GS5  VSS cparasitic c=60f
-xwgd5  GD5  VSS cparasitic c=60f
-xwgs4  GS4  VSS cparasitic c=40f
-xwgd4  GD4  VSS cparasitic c=40f
-xwgs3  GS3  VSS cparasitic c=40f
-xwgd3  GD3  VSS cparasitic c=40f
-xwgs2  GS2  VSS cparasitic c=40f
-xwgd2  GD2  VSS cparasitic c=40f
-xwgs1  GS1  VSS cparasitic c=40f
-xwgd1  GD1  VSS cparasitic c=40f
-xwgs0  GS0  VSS cparasitic c=40f
-xwgd0  GD0  VSS cparasitic c=40f
 .ends husmo_ladder
