@@ -6,7 +6,7 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := linearity fullscale supply function
 
-.PHONY: all tables decks typical bench test pytest signoff pending plots clean
+.PHONY: all tables decks gds rules typical bench test pytest signoff pending plots clean
 
 all: tables decks
 
@@ -18,6 +18,9 @@ tables:
 
 decks:
 	$(PYTHON) scripts/function_deck.py
+
+gds:
+	$(PYTHON) scripts/layout.py build/gds
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -31,12 +34,15 @@ bench: decks
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks
+rules: gds
+	$(PYTHON) scripts/rules.py build/gds/husmo_ladder.gds build/gds/husmo_drivers.gds
+
+signoff: decks gds
 	@git diff --quiet -- benches/function.sp || { echo "benches/function.sp differs from scripts/function_deck.py"; exit 1; }
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
