@@ -56,10 +56,10 @@ def test_latchup_reach(tmp_path, gap, rules_found, side, reverse):
 
 
 def test_latchup_nearest_tie_counts(tmp_path):
-    boxes = tie(0) + tie(44) + [("Activ", 15, 0, 25, 1)]
+    boxes = tie(0) + tie(40) + [("Activ", 15, 0, 25, 1)]
     assert found(tmp_path, boxes) == []
     assert found(tmp_path, tie(0) + [("Activ", 15, 0, 25, 1)]) == ["LU.b"]
-    assert found(tmp_path, tie(44) + [("Activ", 15, 0, 25, 1)]) == ["LU.b"]
+    assert found(tmp_path, tie(40) + [("Activ", 15, 0, 25, 1)]) == ["LU.b"]
 
 
 def test_latchup_needs_a_tie(tmp_path):
