@@ -34,7 +34,7 @@ class RuleError(Exception):
     pass
 
 
-def kit_layers(root=None):
+def kit_layers(root=None, names=LAYER_NAMES):
     """{name: (layer, datatype)} of the drawing layers, from the kit's KLayout layer properties."""
     root = root or os.environ.get("PDK_ROOT")
     if not root:
@@ -44,10 +44,10 @@ def kit_layers(root=None):
         raise RuleError(f"the kit's layer file {path} is missing")
     found = {name: (int(layer), int(kind)) for name, layer, kind in
              re.findall(r"<name>(\w+)\.drawing</name>\s*<source>(\d+)/(\d+)", path.read_text())}
-    missing = [name for name in LAYER_NAMES if name not in found]
+    missing = [name for name in names if name not in found]
     if missing:
         raise RuleError(f"{path} names no drawing layer for {', '.join(missing)}")
-    return {name: found[name] for name in LAYER_NAMES}
+    return {name: found[name] for name in names}
 
 
 def read_layout(path, layers):
