@@ -6,7 +6,6 @@ import argparse
 import pathlib
 import sys
 
-import gdstk
 import matplotlib
 
 matplotlib.use("Agg")
