@@ -3,7 +3,6 @@
 # layout.py                   Drawn ladder and bit drivers
 # ==============================================================================
 import argparse
-import math
 import pathlib
 
 import gdstk
@@ -217,7 +216,7 @@ def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, tr
             low, high = intervals.get(net, (x, x))
             intervals[net] = (min(low, x), max(high, x))
         for net, x in trunks.items():
-            if r in channels[net] and min(channels[net]) <= r <= max(channels[net]):
+            if r in channels[net]:
                 low, high = intervals[net]
                 intervals[net] = (min(low, x), max(high, x))
         for net, (low, high) in intervals.items():
