@@ -50,8 +50,8 @@ TOPVIA2    = 0.9     # TV2.a
 SD_EDGE    = 0.34    # Cnt.c 0.07 + Cnt.a + Cnt.f 0.11
 SD_INNER   = 0.38    # Cnt.f + Cnt.a + Cnt.f
 RISER      = 0.26    # M1 over a contact column or a via
-TRACK      = 0.3     # M2 and M3 lines, not wide (M2.e above 0.39)
-TRACK_PITCH = 0.6
+WIDE_RISER = 0.98    # M1 from a unit's drain or source to its track
+VIA_STEP   = 0.41    # V1.b, V2.b 0.22
 SHEET      = {"m4": 0.103, "m5": 0.103, "tm1": 0.021, "tm2": 0.011}   # Ohm/sq, Magic's worst
 
 # ladder array
@@ -59,6 +59,20 @@ PITCH      = 4.6     # unit to unit
 COLUMNS    = 22
 ROWS       = 8
 SPINE      = 10.0    # width of the SUM and DUMP spines
+
+
+# M2 tracks and M3 trunks: width, pitch, vias per landing
+class Wiring:
+    def __init__(self, track, pitch, vias):
+        self.track, self.pitch, self.vias = track, pitch, vias
+        self.offsets = [VIA_STEP * (k - (vias - 1) / 2) for k in range(vias)]
+        self.overhang = max(self.offsets) + VIA / 2 + 0.105
+        self.space = 0.3 if track > 0.39 else 0.25
+
+
+BUS_PAD = 0.9
+NARROW = Wiring(0.3, 0.6, 1)
+WIDE   = Wiring(0.8, 1.2, 2)
 
 
 def snap(value):
@@ -146,12 +160,12 @@ class Row:
         self.height = max([device.w for device in devices] + [1.0])
 
 
-def left_edge(intervals):
+def left_edge(intervals, gap):
     """Tracks by the left-edge rule: {net: track index}."""
     ends, tracks = [], {}
     for net, (low, high) in sorted(intervals.items(), key=lambda item: item[1]):
         for k, end in enumerate(ends):
-            if low - end >= 0.8:
+            if low - end >= gap:
                 ends[k], tracks[net] = high, k
                 break
         else:
@@ -160,7 +174,7 @@ def left_edge(intervals):
     return tracks
 
 
-def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, trunk_keepout=0.6):
+def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, wiring=NARROW):
     """Draw rows of devices with their channels; returns what the caller needs for buses and labels."""
     # pins: (net, x, device y offset or None) per row; None means a via onto ring metal
     pins = []
@@ -173,7 +187,13 @@ def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, tr
             columns = [device.x + 0.15] + [device.x + SD_EDGE + k * (device.l + SD_INNER) - 0.19
                                            for k in range(1, device.fingers + 1)]
             for k, column in enumerate(columns):
-                found.append((device.drain if k % 2 == 0 else device.source, column, ("strip", device)))
+                net = device.drain if k % 2 == 0 else device.source
+                if wiring.vias > 1 and device.fingers == 1:
+                    # the riser widens into the unit, away from the gate riser and the next unit
+                    inward = 1 if k == 0 else -1
+                    found.append((net, column + inward * (WIDE_RISER - RISER) / 2, ("wide", device, column)))
+                else:
+                    found.append((net, column, ("strip", device, column)))
         if row.tie_pin is not None:
             found.append((row.tie, row.tie_pin, ("tie", None)))
         pins.append(found)
@@ -189,8 +209,10 @@ def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, tr
             if any(net == ring[0] for net, _, _ in found):
                 found.append((ring[0], ring[1], ("ring", None)))
     keepout = [x for found in pins for net, x, _ in found if net in buses]
-    candidates = [x_left + 0.6 * k for k in range(int((x_right - x_left) / 0.6) + 1)]
-    candidates = [x for x in candidates if all(abs(x - k) >= trunk_keepout for k in keepout)]
+    step = wiring.track + wiring.space
+    candidates = [x_left + step * k for k in range(int((x_right - x_left) / step) + 1)]
+    clear = BUS_PAD / 2 + 0.24 + wiring.track / 2
+    candidates = [x for x in candidates if all(abs(x - k) >= clear for k in keepout)]
     taken = {x: [] for x in candidates}
     trunks = {}
     multi = [net for net, used in channels.items() if len(used) > 1 and not (ring and net == ring[0])]
@@ -222,7 +244,7 @@ def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, tr
         for net, (low, high) in intervals.items():
             if high - low < 0.3:
                 intervals[net] = ((low + high) / 2 - 0.15, (low + high) / 2 + 0.15)
-        tracks.append(left_edge(intervals))
+        tracks.append(left_edge(intervals, 2 * wiring.overhang + wiring.space + 0.1))
         spans.append(intervals)
 
     # vertical plan
@@ -233,10 +255,11 @@ def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, tr
         has_sum = any(net == buses[0] for net, _, _ in pins[r]) if buses else False
         has_dump = any(net == buses[1] for net, _, _ in pins[r]) if buses else False
         channel = top + 0.4
-        first = channel + (1.2 if has_sum else 0.3)
+        first = channel + (1.05 if has_sum else 0.15) + wiring.track / 2
         count = max(tracks[r].values(), default=-1) + 1
-        dump_band = first + TRACK_PITCH * count + 0.15 if has_dump else None
-        ceiling = dump_band + 0.6 if has_dump else first + TRACK_PITCH * (count - 1) + 0.15 if count else channel
+        last = first + wiring.pitch * (count - 1) + wiring.track / 2
+        dump_band = last + 0.6 if has_dump else None
+        ceiling = dump_band + 0.6 if has_dump else last if count else channel
         plan.append({"base": base, "y0": y0, "channel": channel, "first": first, "sum": channel if has_sum else None,
                      "dump": dump_band, "ceiling": ceiling})
         base = ceiling + 0.5
@@ -267,31 +290,38 @@ def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, tr
     for r, found in enumerate(pins):
         p = plan[r]
         for net, k in tracks[r].items():
-            y = p["first"] + TRACK_PITCH * k
+            y = p["first"] + wiring.pitch * k
             track_y[(r, net)] = y
             low, high = spans[r][net]
-            drawing.box("m2", low - 0.2, y - TRACK / 2, high + 0.2, y + TRACK / 2)
-        for net, x, (kind, device) in found:
+            drawing.box("m2", low - wiring.overhang, y - wiring.track / 2, high + wiring.overhang, y + wiring.track / 2)
+        for net, x, (kind, device, *column) in found:
+            offsets = [(0.0, offset) for offset in wiring.offsets]
+            if kind == "wide":
+                offsets = [(dx, dy) for dx in wiring.offsets for dy in wiring.offsets]
             if net in buses:
                 y = p["sum"] + 0.3 if net == buses[0] else p["dump"] + 0.3
+                offsets = [(dx, 0.0) for dx, _ in offsets] if kind == "wide" else [(0.0, 0.0)]
+                offsets = sorted(set(offsets))
             else:
                 y = track_y[(r, net)]
+            top = y + max(dy for _, dy in offsets) + VIA / 2 + 0.05
             if kind == "gate":
-                start = p["y0"] + device.w + 0.30
+                drawing.box("m1", x - RISER / 2, p["y0"] + device.w + 0.30, x + RISER / 2, top)
             elif kind == "strip":
-                start = p["y0"] + 0.02
+                drawing.box("m1", x - RISER / 2, p["y0"] + 0.02, x + RISER / 2, top)
+            elif kind == "wide":
+                drawing.box("m1", column[0] - RISER / 2, p["y0"] + 0.02, column[0] + RISER / 2, p["y0"] + device.w)
+                drawing.box("m1", x - WIDE_RISER / 2, p["y0"] + device.w - 0.2, x + WIDE_RISER / 2, top)
             elif kind == "tie":
-                start = p["base"] + 0.1
-            else:
-                start = None
-            if start is not None:
-                drawing.box("m1", x - RISER / 2, start, x + RISER / 2, y + VIA / 2 + 0.05)
-            drawing.square("v1", x, y, VIA)
+                drawing.box("m1", x - RISER / 2, p["base"] + 0.1, x + RISER / 2, top)
+            for dx, dy in offsets:
+                drawing.square("v1", x + dx, y + dy, VIA)
     for net, x in trunks.items():
         ys = [track_y[(r, net)] for r in sorted(channels[net])]
-        drawing.box("m3", x - TRACK / 2, min(ys) - VIA / 2 - 0.05, x + TRACK / 2, max(ys) + VIA / 2 + 0.05)
+        drawing.box("m3", x - wiring.track / 2, min(ys) - VIA / 2 - 0.05, x + wiring.track / 2, max(ys) + VIA / 2 + 0.05)
         for y in ys:
-            drawing.square("v2", x, y, VIA)
+            for offset in wiring.offsets:
+                drawing.square("v2", x + offset, y, VIA)
     return {"pins": pins, "plan": plan, "tracks": track_y, "trunks": trunks, "spans": spans}
 
 
@@ -411,7 +441,7 @@ def draw_ladder(name="husmo_ladder"):
 
     x_left, x_right = x_origin - 1.2, column_x(COLUMNS) + mos_width(UNIT_L, 1) + 0.9
     routed = build(drawing, rows, x_left + 1.0, x_right - 1.0, buses=("SUM", "DUMP"), ring=("VSS", x_left - 0.1),
-                   top_tie=True)
+                   top_tie=True, wiring=WIDE)
 
     # ring of substrate ties on both sides
     plan = routed["plan"]
@@ -443,13 +473,16 @@ def draw_ladder(name="husmo_ladder"):
             low, high = min(xs + [spine[0]]) - 0.4, max(xs + [spine[1]]) + 0.4
             band = p["sum"] if bus == "SUM" else p["dump"]
             drawing.box("m2", low, band, high, band + 0.6)
+            # via pairs up to the strap, since every switch leg carries its stack in series
             for x in xs:
-                drawing.square("v2", x, band + 0.3, VIA)
-                drawing.box("m3", x - 0.2, band + 0.05, x + 0.2, band + 0.55)
-                drawing.square("v3", x, band + 0.3, VIA)
+                for dx in WIDE.offsets:
+                    drawing.square("v2", x + dx, band + 0.3, VIA)
+                    drawing.square("v3", x + dx, band + 0.3, VIA)
+                drawing.box("m3", x - BUS_PAD / 2, band + 0.05, x + BUS_PAD / 2, band + 0.55)
                 if bus == "DUMP":
-                    drawing.box("m4", x - 0.2, band + 0.05, x + 0.2, band + 0.55)
-                    drawing.square("v4", x, band + 0.3, VIA)
+                    drawing.box("m4", x - BUS_PAD / 2, band + 0.05, x + BUS_PAD / 2, band + 0.55)
+                    for dx in WIDE.offsets:
+                        drawing.square("v4", x + dx, band + 0.3, VIA)
             if bus == "SUM":
                 strap = (p["y0"] - 0.5, band + 0.6)
                 drawing.box("m4", low, strap[0], high, strap[1])
