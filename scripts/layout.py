@@ -30,7 +30,7 @@ BITS = {
 }
 
 # ------------------------------------------------------------------------------
-# Kit layers (libs.tech/klayout/tech/sg13g2.map) and rules
+# Kit layers (libs.tech/klayout/tech/sg13g2.lyp) and rules
 # ------------------------------------------------------------------------------
 LAYERS = {
     "activ": (1, 0),   "poly": (5, 0),   "cont": (6, 0),   "psd": (14, 0),
@@ -70,7 +70,7 @@ class Wiring:
         self.space = 0.3 if track > 0.39 else 0.25
 
 
-BUS_PAD = 0.9
+BUS_PAD = 0.9     # M3 and M4 pads of the SUM and DUMP stacks
 NARROW = Wiring(0.3, 0.6, 1)
 WIDE   = Wiring(0.8, 1.2, 2)
 
