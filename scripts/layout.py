@@ -174,8 +174,11 @@ def left_edge(intervals, gap):
     return tracks
 
 
-def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, wiring=NARROW):
+def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, wiring=NARROW, gate_nets=()):
     """Draw rows of devices with their channels; returns what the caller needs for buses and labels."""
+    # Gate nets carry no current, so they keep narrow lines: their capacitance sets the drive edges.
+    line = lambda net: NARROW if net in gate_nets else wiring
+
     # pins: (net, x, device y offset or None) per row; None means a via onto ring metal
     pins = []
     for row in rows:
@@ -293,9 +296,10 @@ def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, wi
             y = p["first"] + wiring.pitch * k
             track_y[(r, net)] = y
             low, high = spans[r][net]
-            drawing.box("m2", low - wiring.overhang, y - wiring.track / 2, high + wiring.overhang, y + wiring.track / 2)
+            width, overhang = line(net).track, line(net).overhang
+            drawing.box("m2", low - overhang, y - width / 2, high + overhang, y + width / 2)
         for net, x, (kind, device, *column) in found:
-            offsets = [(0.0, offset) for offset in wiring.offsets]
+            offsets = [(0.0, offset) for offset in line(net).offsets]
             if kind == "wide":
                 offsets = [(dx, dy) for dx in wiring.offsets for dy in wiring.offsets]
             if net in buses:
@@ -318,9 +322,10 @@ def build(drawing, rows, x_left, x_right, buses=(), ring=None, top_tie=False, wi
                 drawing.square("v1", x + dx, y + dy, VIA)
     for net, x in trunks.items():
         ys = [track_y[(r, net)] for r in sorted(channels[net])]
-        drawing.box("m3", x - wiring.track / 2, min(ys) - VIA / 2 - 0.05, x + wiring.track / 2, max(ys) + VIA / 2 + 0.05)
+        width = line(net).track
+        drawing.box("m3", x - width / 2, min(ys) - VIA / 2 - 0.05, x + width / 2, max(ys) + VIA / 2 + 0.05)
         for y in ys:
-            for offset in wiring.offsets:
+            for offset in line(net).offsets:
                 drawing.square("v2", x + offset, y, VIA)
     return {"pins": pins, "plan": plan, "tracks": track_y, "trunks": trunks, "spans": spans}
 
@@ -441,7 +446,7 @@ def draw_ladder(name="husmo_ladder"):
 
     x_left, x_right = x_origin - 1.2, column_x(COLUMNS) + mos_width(UNIT_L, 1) + 0.9
     routed = build(drawing, rows, x_left + 1.0, x_right - 1.0, buses=("SUM", "DUMP"), ring=("VSS", x_left - 0.1),
-                   top_tie=True, wiring=WIDE)
+                   top_tie=True, wiring=WIDE, gate_nets={"VG", "VSS"} | {f"G{side}{b}" for side in "SD" for b in range(8)})
 
     # ring of substrate ties on both sides
     plan = routed["plan"]
