@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := linearity fullscale supply function
 CROSSING_BENCHES := bias gatebias dumpref ota rail fullscale
 
-.PHONY: all tables decks typical bench crossings test pytest signoff pending plots area clean
+.PHONY: all tables decks gds rules typical bench crossings test pytest signoff pending plots area clean
 
 all: tables decks
 
@@ -19,6 +19,9 @@ tables:
 
 decks:
 	$(PYTHON) scripts/function_deck.py
+
+gds:
+	$(PYTHON) scripts/layout.py build/gds
 
 # ------------------------------------------------------------------------------
 # Design runs
@@ -43,12 +46,15 @@ crossings:
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test: pytest signoff pending
+test: pytest rules signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: decks
+rules: gds
+	$(PYTHON) scripts/rules.py build/gds/husmo_ladder.gds build/gds/husmo_drivers.gds
+
+signoff: decks gds
 	@git diff --quiet -- benches/function.sp || { echo "benches/function.sp differs from scripts/function_deck.py"; exit 1; }
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
