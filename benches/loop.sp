@@ -1,20 +1,16 @@
-Husmo loop: regulated-cascode loop gain by voltage injection at VC
+Husmo loop: regulated-cascode loop gain by double injection at VC
 * ==============================================================================
 * loop.sp                     Loop gain of the OTA and MC loop, by code
 * ==============================================================================
-* The whole circuit, with the loop broken at VC by an AC source between the
-* OTA output (vco) and the gate of MC (vc). CFF makes the gate side about as
-* low in impedance as the OTA output above 1 MHz, so the voltage ratio alone
-* reads |T| up to 25 % low near crossover and above 1 at 1 GHz. A second
-* sweep injects a current at the same point, and the two give the exact loop
-* gain of the break (za/zb is the OTA side's impedance over the gate side's):
-*   voltage injection   Tv = -v(vco)/v(vc) = T + za/zb
-*   current injection   K  = i(into OTA side)/i(into gate side) = (1 + T) zb/za
-*   T = (Tv K - 1)/(K + 1), closed-loop error 1/(1 + T), margin 180 + arg T
-* Each code gets one operating point and two AC sweeps. The deck writes
-* loop_c<code>.dat (frequency, real and imaginary T) and loop_dc.dat (code,
-* output current); husmo.post turns them into the phase margin. Code 0 is run
-* as well and only noted, since MC then carries leakage alone.
+* The loop is cut at VC, between the OTA output (vco) and the gate of MC (vc).
+* CFF loads the gate side about as heavily as the OTA output is driven, so
+* neither injection alone gives the loop gain. Each code gets one operating
+* point and two AC sweeps, whose ratios are written as they are:
+*   voltage injection   tv = -v(vj)/v(vc)                 loop_c<code>_tv.dat
+*   current injection   ti = i(into OTA side)/i(into gate) loop_c<code>_ti.dat
+* husmo.post combines them (Middlebrook) and finds the phase margin; the DC
+* output current of each code goes to loop_dc.dat. Code 0 runs as well, to
+* show that the keep-alive sink holds the loop closed there.
 
 .param code      = 128
 .param rbit      = 1k
@@ -32,7 +28,7 @@ xdr   DUMP IB_DR VDD VSS husmo_dumpref
 xgb   VG DUMP IB_GB VDD VSS husmo_gatebias
 
 * regulated cascode, open between VCO and VC
-xota  DUMP SUM VCO IB_OTA VDD VSS husmo_ota
+xota  DUMP SUM VCO SUM IB_OTA VDD VSS husmo_ota
 xmc   OUT SUM VC VSS husmo_cascode
 
 * ladder and drivers
@@ -96,7 +92,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vj) v(vc) i(vout) i(vota) i(vinj)
 
-foreach c 1 2 4 8 12 16 32 85 128 255
+foreach c 0 1 2 4 8 12 16 32 85 128 255
   alterparam code = $c
   reset
   op
@@ -107,59 +103,44 @@ foreach c 1 2 4 8 12 16 32 85 128 255
   alter @iinj[acmag] = 0
   ac dec 20 10 1g
   let tv = -v(vj)/v(vc)
-  set vplot = "$curplot"
+  wrdata loop_c{$c}_tv.dat tv
 
   alter @vinj[acmag] = 0
   alter @iinj[acmag] = 1
   ac dec 20 10 1g
-  let k = i(vota)/(-i(vinj))
-  let tvolt = {$vplot}.tv
-  let T = (tvolt*k - 1)/(k + 1)
-  wrdata loop_c{$c}.dat T
+  let ti = i(vota)/(-i(vinj))
+  wrdata loop_c{$c}_ti.dat ti
   destroy all
 end
 
-* code 0: MC carries leakage only, so this is a note and no figure
-alterparam code = 0
-reset
-op
-let vc0 = v(vc)
-set vc_0 = "$&vc0"
-alter @vinj[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 20 10 1g
-let tmag = mag(-v(vj)/v(vc))
-let tlow = tmag[0]
-let tmax = vecmax(tmag)
-echo "note: code 0 has VC at $vc_0 V, voltage-injection |T| at 10 Hz $&tlow, at most $&tmax"
-destroy all
-
 * DC output current at each code, as a table
 setplot new
-let point = vector(10)
+let point = vector(11)
 setscale point
-let code = vector(10)
-let iout = vector(10)
-let code[0] = 1
-let code[1] = 2
-let code[2] = 4
-let code[3] = 8
-let code[4] = 12
-let code[5] = 16
-let code[6] = 32
-let code[7] = 85
-let code[8] = 128
-let code[9] = 255
-let iout[0] = $iout_1
-let iout[1] = $iout_2
-let iout[2] = $iout_4
-let iout[3] = $iout_8
-let iout[4] = $iout_12
-let iout[5] = $iout_16
-let iout[6] = $iout_32
-let iout[7] = $iout_85
-let iout[8] = $iout_128
-let iout[9] = $iout_255
+let code = vector(11)
+let iout = vector(11)
+let code[0] = 0
+let code[1] = 1
+let code[2] = 2
+let code[3] = 4
+let code[4] = 8
+let code[5] = 12
+let code[6] = 16
+let code[7] = 32
+let code[8] = 85
+let code[9] = 128
+let code[10] = 255
+let iout[0] = $iout_0
+let iout[1] = $iout_1
+let iout[2] = $iout_2
+let iout[3] = $iout_4
+let iout[4] = $iout_8
+let iout[5] = $iout_12
+let iout[6] = $iout_16
+let iout[7] = $iout_32
+let iout[8] = $iout_85
+let iout[9] = $iout_128
+let iout[10] = $iout_255
 wrdata loop_dc.dat code iout
 .endc
 .end

@@ -52,7 +52,7 @@ rsrv serr slow 1g
 csrv slow 0 1
 einn inn cm slow 0 1
 
-xdut inp inn out ibias vdd 0 husmo_ota
+xdut inp inn out sum ibias vdd 0 husmo_ota
 
 * load: MC with CFF; SUM carries a midscale code current, the ladder's drain
 * conductance, the switch drains and the OTA input it sees in the loop

@@ -36,12 +36,11 @@ rb2 b2s b2 {rbit}
 rb1 b1s b1 {rbit}
 rb0 b0s b0 {rbit}
 
-* reference sink, an NMOS mirror fed by the bench's 20 uA, so that a dip of
-* IREF under its saturation voltage shows in the output
+* reference sink, 20 uA with 50 MOhm and 0.5 pF of mirror output
 vrefm ref refs 0
-iref  vdd rd 20u
-xmr1  rd   rd 0 0 sg13_lv_nmos w=80u l=4u as=38.4p ad=38.4p ps=160.96u pd=160.96u
-xmr2  refs rd 0 0 sg13_lv_nmos w=80u l=4u as=38.4p ad=38.4p ps=160.96u pd=160.96u
+iref  refs 0 20u
+rref  refs 0 50meg
+cref  refs 0 0.5p
 
 * next stage holding OUT
 vout  outs 0 {vout_bias}

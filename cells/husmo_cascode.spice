@@ -22,5 +22,5 @@ xmc0 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xmc1 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xmc2 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xmc3 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xcff VC  SUM cap_cmim w=44.7u l=44.7u
+xcff VC  SUM cap_cmim w=31.6u l=31.6u
 .ends husmo_cascode

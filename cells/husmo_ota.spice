@@ -25,7 +25,7 @@
 * while the mirror's share of the random offset falls only as 1/L, which is
 * why the mirror is no longer than 24 um.
 
-.subckt husmo_ota INP INN OUT IBIAS VDD VSS
+.subckt husmo_ota INP INN OUT KEEP IBIAS VDD VSS
 
 * ------------------------------------------------------------------------------
 * Bias from IBIAS
@@ -163,7 +163,8 @@ xm8_4   mirror   mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p 
 * ------------------------------------------------------------------------------
 * common source, 2.7 uA at IC 2.7 (gm/ID 18, L=1u tables); close to the
 * mirror's density, so out1 sits within 0.1 V of node mirror
-xm11    OUT      out1         VDD      VDD  sg13_lv_pmos w=5u l=1u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xm11_0  OUT      out1         VDD      VDD  sg13_lv_pmos w=5u l=1u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xm11_1  OUT      out1         VDD      VDD  sg13_lv_pmos w=5u l=1u as=2.4p ad=2.4p ps=10.96u pd=10.96u
 * sink, 12 times the output diode; L=16u lowers its drain conductance, so the
 * supply current moves less with OUT
 xm12_0  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
@@ -172,13 +173,24 @@ xm12_2  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=
 xm12_3  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xm12_4  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xm12_5  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xm12_6  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xm12_7  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xm12_8  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 * Miller compensation. Rz = 130 kOhm, several times 1/gm11, moves the zero into
 * the left half plane near the output pole; it is worth about 20 degrees of
 * loop phase margin at midscale and fast_hot. Above the zero the OTA's gain
 * flattens near gm_pair Rz/2, which the loop, scaled by MC and CFF, crosses
 * once, with its phase still above -125 degrees.
-xrz      out1     comp         VSS      rppd w=0.5u l=250u
-xcc      comp     OUT          cap_cmim w=24.5u l=24.5u
+xrz      out1     comp         VSS      rppd w=0.5u l=180u
+xcc      comp     OUT          cap_cmim w=37u l=37u
+
+* ------------------------------------------------------------------------------
+* Keep-alive sink
+* ------------------------------------------------------------------------------
+* About 40 nA (0.5 LSB) from SUM, a copy of the output sink diode. MC then
+* conducts at code 0 as well, so the loop stays closed, VC never rails, and
+* leaving code 0 starts from a settled loop. Every code reads 0.5 LSB high.
+xkeep   KEEP     bias_out     VSS      VSS  sg13_lv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 
 * ------------------------------------------------------------------------------
 * Start-up

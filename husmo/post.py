@@ -331,6 +331,60 @@ def settling(folder, args, figures):
     figures.add("vg_droop_mv", droop * 1e3)
 
 
+def step(folder, args, figures):
+    low, high = 0, CODES - 1
+    record = read_table(folder / "step.dat")
+    finals_table = read_table(folder / "step_dc.dat")
+    finals = dc_finals(finals_table, (low, high))
+    references = dc_finals(finals_table, (low, high), "iref")
+    time = record_time(record)
+    current = record.column("iout")
+    up, down = args.edges
+    if not time[0] <= up < down < time[-1]:
+        raise PostError(f"edges {up:.4g} s and {down:.4g} s must be in order inside the record "
+                        f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    fullscale = (CODES - 1) / CODES * references[high]
+
+    # The up window stops short of the down edge, as in settling.
+    early = time < down
+    steps = (
+        ("up", time[early], current[early], up, high, 1.0),
+        ("down", time, current, down, low, -1.0),
+    )
+    settled = {}
+    beyond = {}
+    for name, window_time, window_current, start, code, sign in steps:
+        stop = window_time[-1]
+        seconds = measure.settling_time(window_time, window_current, start, stop, finals[code], LSB / 2)
+        if seconds is None:
+            figures.note(f"{name} edge at {start:.4g} s not within 0.5 LSB of code {code} by {stop:.4g} s")
+            settled[name] = FAIL
+        else:
+            settled[name] = seconds * 1e6
+        after = window_current[window_time >= start]
+        beyond[name] = max(0.0, float(np.max(sign * (after - finals[code])))) / fullscale * 100
+
+    # liveness
+    reasons = [reference_off(value) for value in references.values()]
+    reasons += [off_ideal(finals[code], code, references[code]) for code in finals]
+    reasons = [reason for reason in reasons if reason]
+
+    if reasons:
+        figures.dead("; ".join(reasons) + f" (measured up {settled['up']:.4g} us, down {settled['down']:.4g} us)")
+        figures.add("settle_us", FAIL)
+        figures.add("overshoot_pct", FAIL)
+        figures.add("iref_min_mv", 0.0)
+        return
+    figures.add("settle_us", max(settled.values()))
+    figures.add("settle_up_us", settled["up"])
+    figures.add("settle_down_us", settled["down"])
+    figures.add("overshoot_pct", max(beyond.values()))
+    figures.add("overshoot_up_pct", beyond["up"])
+    figures.add("overshoot_down_pct", beyond["down"])
+    figures.add("iref_min_mv", np.min(record.column("viref")) * 1e3)
+    figures.add("code0_offset_lsb", (finals[low] - ideal_current(low, references[low])) / LSB)
+
+
 def supply(folder, args, figures):
     codes, times = args.codes, args.times
     if len(set(codes)) != len(codes):
@@ -446,21 +500,35 @@ def function(folder, args, figures):
     figures.add("codes_checked", len(codes))
 
 
+def loop_gain(folder, code):
+    """Middlebrook's loop gain of one code from its voltage and current injection files."""
+    voltage = read_table(folder / f"loop_c{code}_tv.dat")
+    current = read_table(folder / f"loop_c{code}_ti.dat")
+    frequency = voltage.scale
+    if len(voltage) != len(current) or not np.allclose(frequency, current.scale, rtol=1e-9, atol=0):
+        raise PostError(f"{voltage.path} and {current.path} are not on the same frequencies")
+    try:
+        return frequency, measure.double_injection(voltage.complex_column("tv"), current.complex_column("ti"))
+    except measure.MeasureError as error:
+        raise PostError(f"code {code}: {error}") from None
+
+
 def loop(folder, args, figures):
     codes = args.codes
     if len(set(codes)) != len(codes):
         raise PostError("a code is listed twice")
     finals = dc_finals(read_table(folder / "loop_dc.dat"), codes)
-    tables = {code: read_table(folder / f"loop_c{code}.dat") for code in codes}
 
+    gains = {code: loop_gain(folder, code) for code in codes}
     margins = {}
-    for code, table in tables.items():
+    missing = []
+    for code, (frequency, gain) in gains.items():
         try:
-            result = measure.phase_margin(table.scale, table.complex_column("T"))
+            result = measure.phase_margin(frequency, gain)
         except measure.MeasureError as error:
-            raise PostError(f"{table.path}: {error}") from None
+            raise PostError(f"loop_c{code}: {error}") from None
         if result is None:
-            figures.note(f"code {code}: |T| stays below 1 at every frequency, no crossover")
+            missing.append(code)
         else:
             margins[code] = result
 
@@ -471,20 +539,24 @@ def loop(folder, args, figures):
         figures.dead("; ".join(reasons) + (f" (measured {measured})" if measured else ""))
         figures.add("phase_margin_deg", 0.0)
         return
-    if not margins:
-        raise PostError("no code has a unity-gain crossover, so there is no phase margin")
 
-    worst_code = min(margins, key=lambda code: margins[code][0])
-    figures.add("phase_margin_deg", margins[worst_code][0])
-    figures.add("phase_margin_worst_code", worst_code)
+    # A code whose |T| never falls through 1 has no margin to show, so the row fails.
+    if missing:
+        listed = ", ".join(str(code) for code in missing)
+        figures.note(f"|T| never falls through 1 at code {listed}, so phase_margin_deg is 0")
+        figures.add("phase_margin_deg", 0.0)
+        figures.add("phase_margin_worst_code", missing[0])
+    else:
+        worst_code = min(margins, key=lambda code: margins[code][0])
+        figures.add("phase_margin_deg", margins[worst_code][0])
+        figures.add("phase_margin_worst_code", worst_code)
     middle = min(codes, key=lambda code: abs(code - CODES // 2))
     if middle in margins:
         figures.add("crossover_128_mhz", margins[middle][1] * 1e-6)
-    else:
-        figures.note(f"code {middle} has no crossover, so crossover_128_mhz is not printed")
     for code in codes:
         if code in margins:
             figures.add(f"pm_c{code}_deg", margins[code][0])
+            figures.add(f"fc_c{code}_mhz", margins[code][1] * 1e-6)
 
 
 # ------------------------------------------------------------------------------
@@ -529,6 +601,10 @@ def parser():
     bench = benches.add_parser("settling", parents=[common])
     bench.add_argument("--edges", type=edge_pair, required=True, help="T1,T2 in s")
     bench.set_defaults(handler=settling)
+
+    bench = benches.add_parser("step", parents=[common])
+    bench.add_argument("--edges", type=edge_pair, required=True, help="T1,T2 in s")
+    bench.set_defaults(handler=step)
 
     bench = benches.add_parser("supply", parents=[common])
     bench.add_argument("--codes", type=code_list, required=True)

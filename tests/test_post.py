@@ -11,6 +11,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from husmo import post
@@ -32,9 +33,12 @@ ARGUMENTS = {
     "startup": ["startup", "--ramp-start", "1e-6", "--ramp-us", "1"],
     "function": ["function", "--codes", FUNCTION_CODES, "--period", "1e-6", "--start", "0.5e-6"],
     "loop": ["loop", "--codes", "1,128,255"],
+    "step": ["step", "--edges", "1e-6,4e-6"],
 }
 ARGUMENTS["settling_dc"] = ARGUMENTS["settling"]
 ARGUMENTS["loop_dc"] = ARGUMENTS["loop"]
+ARGUMENTS["loop_ti"] = ARGUMENTS["loop"]
+ARGUMENTS["step_dc"] = ARGUMENTS["step"]
 
 
 # ------------------------------------------------------------------------------
@@ -293,11 +297,27 @@ def test_loop_worst_code(run, case, gains):
     assert figures["crossover_128_mhz"] == pytest.approx(expected[128][1] * 1e-6, rel=1e-3)
 
 
-def test_loop_without_crossing(run):
+def test_loop_without_crossing_fails(run):
+    # code 128 has a DC loop gain of 0.5, so it has no margin to give
     code, figures, err = run("loop", "loop_no_crossing")
-    assert code == 0 and "code 1" in err and "pm_c1_deg" not in figures
-    assert figures["phase_margin_worst_code"] == 255
-    assert figures["phase_margin_deg"] == pytest.approx(two_pole_margin(1000, 1e3, 0.5e6)[0], abs=0.05)
+    assert code == 0 and "code 128" in err
+    assert figures["phase_margin_deg"] == 0 and figures["phase_margin_worst_code"] == 128
+    assert "pm_c128_deg" not in figures
+    assert figures["pm_c255_deg"] == pytest.approx(two_pole_margin(1000, 1e3, 0.5e6)[0], abs=0.05)
+
+
+def test_loop_injections_on_different_frequencies(run):
+    code, _, err = run("loop", "loop_grid")
+    assert code != 0 and "same frequencies" in err
+
+
+def test_loop_files_hold_a_loaded_break():
+    # the unloaded combination (Tv Ti - 1)/(Ti + 1) reads the amplifier, not the loop
+    voltage = post.read_table(CASES / "loop_worst_first" / "loop_c128_tv.dat")
+    current = post.read_table(CASES / "loop_worst_first" / "loop_c128_ti.dat")
+    tv, ti = voltage.complex_column("tv"), current.complex_column("ti")
+    naive, _ = post.measure.phase_margin(voltage.scale, (tv * ti - 1) / (ti + 1))
+    assert abs(naive - two_pole_margin(2000, 1e3, 5e6)[0]) > 5
 
 
 def test_loop_gain_left_at_top(run):
@@ -311,12 +331,63 @@ def test_loop_dead(run):
 
 
 def test_loop_written_by_ngspice(capsys, monkeypatch):
-    # loop.sp in the case folder writes T = 1000 / ((1 + jf/1 kHz) (1 + jf/5 MHz))
+    # loop.sp in the case folder breaks T = 1000 / ((1 + jf/1 kHz) (1 + jf/5 MHz))
+    # where the 5 MHz pole comes from the loading of the break alone
     assert post.main(["loop", "--codes", "128", "--dir", str(CASES / "ngspice_loop")]) == 0
     figures = parse(capsys.readouterr().out)
     margin, crossover = two_pole_margin(1000, 1e3, 5e6)
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.05)
     assert figures["crossover_128_mhz"] == pytest.approx(crossover * 1e-6, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Full-scale steps
+# ------------------------------------------------------------------------------
+FULLSCALE = 255 / 256 * 20e-6
+
+
+def step_answer(tau, overshoot, span):
+    """Settling time to 0.5 LSB and overshoot in % of full scale, on a fine grid."""
+    local = np.linspace(0, 20 * tau, 2_000_001)
+    error = -span * np.exp(-local / tau) + np.sign(span) * overshoot * (local / tau) * np.exp(1 - local / tau)
+    outside = np.flatnonzero(np.abs(error) > LSB / 2)
+    return local[outside[-1]] * 1e6, max(0.0, np.max(np.sign(span) * error)) / FULLSCALE * 100
+
+
+@pytest.mark.parametrize("case, up, down, dip", [
+    ("step_up_slow", (200e-9, 4e-6), (100e-9, 2e-6), 80),
+    ("step_down_slow", (100e-9, 2e-6), (200e-9, 4e-6), 45),
+])
+def test_step_both_orders(run, case, up, down, dip):
+    code, figures, _ = run("step", case)
+    assert code == 0
+    span = make_cases.STEP_FINALS[255] - make_cases.STEP_FINALS[0]
+    up_time, up_over = step_answer(*up, span)
+    down_time, down_over = step_answer(*down, -span)
+    assert figures["settle_up_us"] == pytest.approx(up_time, abs=0.002)
+    assert figures["settle_down_us"] == pytest.approx(down_time, abs=0.002)
+    assert figures["settle_us"] == pytest.approx(max(up_time, down_time), abs=0.002)
+    assert figures["overshoot_up_pct"] == pytest.approx(up_over, rel=1e-3)
+    assert figures["overshoot_down_pct"] == pytest.approx(down_over, rel=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(max(up_over, down_over), rel=1e-3)
+    assert figures["iref_min_mv"] == pytest.approx(dip, abs=0.1)
+    assert figures["code0_offset_lsb"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_step_stuck_up_edge(run):
+    code, figures, err = run("step", "step_stuck")
+    assert code == 0 and "up edge" in err and figures["settle_us"] == 999
+
+
+def test_step_dead(run):
+    code, figures, err = run("step", "step_dead")
+    assert code == 0 and "dead:" in err
+    assert figures == {"settle_us": 999, "overshoot_pct": 999, "iref_min_mv": 0}
+
+
+def test_step_edges_outside_record(run):
+    code, _, err = run("step", "step_up_slow", "--edges", "1e-6,8e-6")
+    assert code != 0 and "inside the record" in err
 
 
 # ------------------------------------------------------------------------------

@@ -315,11 +315,21 @@ def two_pole(gain, first, second):
 
 
 def loop(folder, gains, finals=None):
-    """gains maps each code to (DC gain, first pole, second pole), poles in Hz."""
+    """gains maps each code to (DC gain, first pole, second pole), poles in Hz.
+
+    The break is loaded: its return side is 0.5 of the driven side's
+    impedance at low frequency, rising with frequency, so the amplifier gain
+    G = T (1 + za/zb) differs from the loop gain T. The files hold the ratios
+    of both injections, Tv = G + za/zb and Ti = (1 + G) zb/za.
+    """
     codes = list(gains)
+    ratio = 0.5 + 1j * LOOP_FREQUENCY / 2e6
     for code, (gain, first, second) in gains.items():
-        values = two_pole(gain, first, second)
-        write(folder, f"loop_c{code}.dat", [("frequency", LOOP_FREQUENCY), ("T", values.real), ("T", values.imag)])
+        amplifier = two_pole(gain, first, second) * (1 + ratio)
+        tv = amplifier + ratio
+        ti = (1 + amplifier) / ratio
+        write(folder, f"loop_c{code}_tv.dat", [("frequency", LOOP_FREQUENCY), ("tv", tv.real), ("tv", tv.imag)])
+        write(folder, f"loop_c{code}_ti.dat", [("frequency", LOOP_FREQUENCY), ("ti", ti.real), ("ti", ti.imag)])
     finals = finals or {code: code / 256 * REFERENCE for code in codes}
     write(folder, "loop_dc.dat", [("v-sweep", codes), ("code", codes), ("iout", [finals[code] for code in codes])])
 
@@ -331,9 +341,53 @@ LOOP_WORST_LAST = {1: (3000, 1e3, 10e6), 128: (2000, 1e3, 5e6), 255: (1000, 1e3,
 def loop_cases(root):
     loop(root / "loop_worst_first", LOOP_WORST_FIRST)
     loop(root / "loop_worst_last", LOOP_WORST_LAST)
-    loop(root / "loop_no_crossing", {1: (0.5, 1e3, 1e6), 128: (2000, 1e3, 5e6), 255: (1000, 1e3, 0.5e6)})
+    loop(root / "loop_no_crossing", {1: (2000, 1e3, 5e6), 128: (0.5, 1e3, 1e6), 255: (1000, 1e3, 0.5e6)})
     loop(root / "loop_high", {1: (1000, 1e3, 0.5e6), 128: (2000, 1e3, 5e6), 255: (1e12, 1e3, 1e9)})
     loop(root / "loop_dead", LOOP_WORST_FIRST, finals={1: 0.0, 128: 0.0, 255: 0.0})
+
+    # current injection swept on other frequencies than voltage injection
+    shutil.copytree(root / "loop_worst_first", root / "loop_grid")
+    path = root / "loop_grid" / "loop_c255_ti.dat"
+    lines = path.read_text().splitlines()
+    fields = lines[10].split()
+    fields[0] = f"{float(fields[0]) * 1.01: .8e}"
+    lines[10] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Full-scale steps
+# ------------------------------------------------------------------------------
+STEP_EDGES = (1e-6, 4e-6)
+STEP_FINALS = {0: 0.4 * LSB, 255: 255 / 256 * REFERENCE + 0.3 * LSB}
+
+
+def step(folder, up, down, finals=STEP_FINALS, dip=0.08):
+    """up and down are (tau, overshoot in A, settled or not); IREF dips to dip V after the up edge."""
+    time = np.arange(0, 7e-6 + 1e-12, 5e-9)
+    first, second = STEP_EDGES
+    current = np.full(time.size, finals[0])
+    for edge, (tau, overshoot), start, code in ((first, up, 0, 255), (second, down, 255, 0)):
+        after = time > edge
+        local = time[after] - edge
+        span = finals[code] - finals[start]
+        current[after] = (finals[code] - span * np.exp(-local / tau)
+                          + np.sign(span) * overshoot * (local / tau) * np.exp(1 - local / tau))
+    level = 0.1 - (0.1 - dip) * np.exp(-((time - first - 50e-9) / 40e-9) ** 2)
+    write(folder, "step.dat", [("time", time), ("iout", current), ("viref", level)])
+    write(folder, "step_dc.dat", [
+        ("v-sweep", [0, 255]),
+        ("code", [0, 255]),
+        ("iout", [finals[0], finals[255]]),
+        ("iref", [20e-6, 20e-6]),
+    ])
+
+
+def step_cases(root):
+    step(root / "step_up_slow", (200e-9, 4e-6), (100e-9, 2e-6))
+    step(root / "step_down_slow", (100e-9, 2e-6), (200e-9, 4e-6), dip=0.045)
+    step(root / "step_dead", (100e-9, 0.0), (100e-9, 0.0), finals={0: 0.0, 255: 0.0})
+    step(root / "step_stuck", (3e-6, 0.0), (100e-9, 0.0))
 
 
 # ------------------------------------------------------------------------------
@@ -347,7 +401,10 @@ BROKEN = {
     "supply": ("supply_top_high", "supply.dat"),
     "startup": ("startup_ok", "startup.dat"),
     "function": ("function_early", "function.dat"),
-    "loop": ("loop_worst_first", "loop_c128.dat"),
+    "loop": ("loop_worst_first", "loop_c128_tv.dat"),
+    "loop_ti": ("loop_worst_first", "loop_c128_ti.dat"),
+    "step": ("step_up_slow", "step.dat"),
+    "step_dc": ("step_up_slow", "step_dc.dat"),
     "loop_dc": ("loop_worst_first", "loop_dc.dat"),
 }
 GARBLING = ("missing", "empty", "header", "text", "nan", "short")
@@ -363,7 +420,7 @@ def broken_cases(root):
 # Main
 # ------------------------------------------------------------------------------
 BUILDERS = (linearity_cases, fullscale_cases, settling_cases, supply_cases, startup_cases,
-            function_cases, loop_cases, broken_cases)
+            function_cases, loop_cases, step_cases, broken_cases)
 
 
 def build(root):
@@ -375,7 +432,7 @@ def build(root):
 def clean(root):
     for folder in Path(root).iterdir():
         if folder.is_dir() and folder.name.split("_")[0] in {
-            "linearity", "fullscale", "settling", "supply", "startup", "function", "loop", "broken",
+            "linearity", "fullscale", "settling", "supply", "startup", "function", "loop", "step", "broken",
         }:
             shutil.rmtree(folder)
 

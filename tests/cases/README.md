@@ -8,11 +8,11 @@ Every folder but one is written by make_cases.py, whose first line in each data 
 
 | Prefix | Content |
 |---|---|
-| linearity_, fullscale_, settling_, supply_, startup_, function_, loop_ | signals with a known answer, a worst value placed first and last, and dead circuits |
+| linearity_, fullscale_, settling_, supply_, startup_, function_, loop_, step_ | signals with a known answer, a worst value placed first and last, and dead circuits |
 | broken_ | a good folder cut to six rows, with one file missing, empty, without rows, or holding text, nan or a short row |
 
 After a change to make_cases.py, it is run again from the project root (`python3 tests/cases/make_cases.py`). A test fails while the committed folders differ from what the script writes.
 
 ## 2 ngspice case
 
-The data files in ngspice_loop were written by `ngspice -b loop.sp` in that folder. The deck builds a known two-pole loop gain from two buffered RC sections, so the file layout of a complex vector is checked against ngspice itself.
+The data files in ngspice_loop were written by `ngspice -b loop.sp` in that folder. The deck breaks a known two-pole loop whose second pole comes from the loading of the break alone, and injects a voltage and a current there as benches/loop.sp does. The file layout of a complex vector and the signs of both injection ratios are then checked against ngspice itself.
