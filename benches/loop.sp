@@ -9,7 +9,9 @@ Husmo loop: regulated-cascode loop gain by double injection at VC
 *   voltage injection   tv = -v(vj)/v(vc)                 loop_c<code>_tv.dat
 *   current injection   ti = i(into OTA side)/i(into gate) loop_c<code>_ti.dat
 * husmo.post combines them (Middlebrook) and finds the phase margin; the DC
-* output current of each code goes to loop_dc.dat. Code 0 runs as well, to
+* output current of each code goes to loop_dc.dat. Each analysis starts from a
+* reset circuit, because at -40 C an AC operating point searched from the
+* previous analysis's last solution can fail gmin and source stepping. Code 0 runs as well, to
 * show that the keep-alive sink holds the loop closed there.
 
 .param code      = 128
@@ -99,12 +101,14 @@ foreach c 0 1 2 4 8 12 16 32 85 128 255
   let iout = -i(vout)
   set iout_$c = "$&iout"
 
+  reset
   alter @vinj[acmag] = 1
   alter @iinj[acmag] = 0
   ac dec 20 10 1g
   let tv = -v(vj)/v(vc)
   wrdata loop_c{$c}_tv.dat tv
 
+  reset
   alter @vinj[acmag] = 0
   alter @iinj[acmag] = 1
   ac dec 20 10 1g

@@ -9,13 +9,12 @@
 * threshold is lowest.
 *
 * CFF ties VC to SUM. Without it the SUM pole, (gm_MC + G_ladder)/C_SUM, falls
-* with the code current to about 200 kHz at code 1, under the loop crossover,
-* and the phase margin there drops to about 15 degrees. With CFF the path from
-* VC to SUM flattens to CFF/(CFF + C_SUM) above that pole, about half of its
-* DC value gm_MC/(gm_MC + G_ladder), so the loop stays close to a single
-* integrator at every code. 3 pF is matched to about 3.5 pF on SUM; a smaller
-* CFF deepens the phase dip of this pole-zero pair and a larger one loads the
-* OTA output.
+* with the code current to about 200 kHz at code 1, under the loop crossover.
+* With CFF the path from VC to SUM flattens to CFF/(CFF + C_SUM) above that
+* pole. SUM carries about 6.3 pF (loop bench at code 128, tt), so 1.5 pF
+* gives a high-frequency share of about 0.2 against a DC share of about 0.8
+* at high codes. The low codes then cross over near 0.35 MHz with margin to
+* spare, and the OTA output sees half the load of a 3 pF CFF.
 
 .subckt husmo_cascode OUT SUM VC VSS
 xmc0 OUT VC SUM VSS sg13_lv_nmos w=10u l=2u as=4.8p ad=4.8p ps=20.96u pd=20.96u

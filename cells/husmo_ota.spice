@@ -38,7 +38,7 @@ xtail0  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0
 xtail1  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xtail2  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xtail3  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 0.4 uA into one sink column, 0.25 uA to the cascode bias, 0.125 uA to the
+* 0.4 uA into one sink column, 0.25 uA to the cascode bias, 0.15 uA to the
 * output sink diode
 xbsink  bias_sink IBIAS        VDD      VDD  sg13_lv_pmos w=1.6u l=4u as=0.768p ad=0.768p ps=4.16u pd=4.16u
 xbcasc  bias_casc IBIAS        VDD      VDD  sg13_lv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -161,11 +161,14 @@ xm8_4   mirror   mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* common source, 2.7 uA at IC 2.7 (gm/ID 18, L=1u tables); close to the
-* mirror's density, so out1 sits within 0.1 V of node mirror
-xm11_0  OUT      out1         VDD      VDD  sg13_lv_pmos w=5u l=1u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-xm11_1  OUT      out1         VDD      VDD  sg13_lv_pmos w=5u l=1u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-* sink, 12 times the output diode; L=16u lowers its drain conductance, so the
+* Common source, 4.4 uA in two fingers. Its pole, with CFF and the MC gate as
+* load, sits several times above the loop crossover. The finger width sets
+* where out1 sits against node mirror, and so the systematic offset: 3 um
+* keeps SUM - DUMP within 50 uV at the three corners, where 5 um gave 95 uV
+* at slow_cold.
+xm11_0  OUT      out1         VDD      VDD  sg13_lv_pmos w=3u l=1u as=1.44p ad=1.44p ps=6.96u pd=6.96u
+xm11_1  OUT      out1         VDD      VDD  sg13_lv_pmos w=3u l=1u as=1.44p ad=1.44p ps=6.96u pd=6.96u
+* sink, 18 times the output diode; L=16u lowers its drain conductance, so the
 * supply current moves less with OUT
 xm12_0  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xm12_1  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
@@ -176,21 +179,29 @@ xm12_5  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=
 xm12_6  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xm12_7  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xm12_8  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* Miller compensation. Rz = 130 kOhm, several times 1/gm11, moves the zero into
-* the left half plane near the output pole; it is worth about 20 degrees of
-* loop phase margin at midscale and fast_hot. Above the zero the OTA's gain
-* flattens near gm_pair Rz/2, which the loop, scaled by MC and CFF, crosses
-* once, with its phase still above -125 degrees.
+* Miller compensation, Cc about 2 pF and Rz about 94 kOhm. Cc sets the loop
+* crossover near 1 MHz at midscale, where the SUM pole of MC against the
+* ladder costs 15 to 25 degrees. The zero of Rz, about 1 MHz in the left half
+* plane, returns that phase. Above it the OTA gain flattens near gm_pair Rz,
+* which the loop, scaled by MC and CFF, keeps under 0 dB at every code and
+* corner. A larger Rz lifts that plateau through 0 dB at slow_cold and moves
+* the crossover onto the output pole.
 xrz      out1     comp         VSS      rppd w=0.5u l=180u
 xcc      comp     OUT          cap_cmim w=37u l=37u
 
 * ------------------------------------------------------------------------------
 * Keep-alive sink
 * ------------------------------------------------------------------------------
-* About 40 nA (0.5 LSB) from SUM, a copy of the output sink diode. MC then
-* conducts at code 0 as well, so the loop stays closed, VC never rails, and
-* leaving code 0 starts from a settled loop. Every code reads 0.5 LSB high.
-xkeep   KEEP     bias_out     VSS      VSS  sg13_lv_nmos w=1u l=10u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* About 30 nA (0.4 LSB) from SUM, five copies of the output sink diode in
+* series, so that the share follows the diode over corners. MC then
+* conducts at code 0 as well, so the loop stays closed at code 0 and VC sits
+* near 0.28 V instead of railing. Every code reads 0.4 LSB high, which leaves
+* the endpoint INL and DNL as they are.
+xkeep0  KEEP     bias_out     keep1    VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xkeep1  keep1    bias_out     keep2    VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xkeep2  keep2    bias_out     keep3    VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xkeep3  keep3    bias_out     keep4    VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+xkeep4  keep4    bias_out     VSS      VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
 
 * ------------------------------------------------------------------------------
 * Start-up
