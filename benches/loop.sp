@@ -9,10 +9,10 @@ Husmo loop: regulated-cascode loop gain by double injection at VC
 *   voltage injection   tv = -v(vj)/v(vc)                 loop_c<code>_tv.dat
 *   current injection   ti = i(into OTA side)/i(into gate) loop_c<code>_ti.dat
 * husmo.post combines them (Middlebrook) and finds the phase margin; the DC
-* output current of each code goes to loop_dc.dat. Each analysis starts from a
+* output current of each code goes to loop_dc.dat. Code 0 is judged too, since
+* the keep-alive sink holds the loop closed there. Each analysis starts from a
 * reset circuit, because at -40 C an AC operating point searched from the
-* previous analysis's last solution can fail gmin and source stepping. Code 0 runs as well, to
-* show that the keep-alive sink holds the loop closed there.
+* previous analysis's last solution can fail gmin and source stepping.
 
 .param code      = 128
 .param rbit      = 1k

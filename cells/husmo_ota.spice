@@ -192,16 +192,13 @@ xcc      comp     OUT          cap_cmim w=37u l=37u
 * ------------------------------------------------------------------------------
 * Keep-alive sink
 * ------------------------------------------------------------------------------
-* About 30 nA (0.4 LSB) from SUM, five copies of the output sink diode in
-* series, so that the share follows the diode over corners. MC then
-* conducts at code 0 as well, so the loop stays closed at code 0 and VC sits
-* near 0.28 V instead of railing. Every code reads 0.4 LSB high, which leaves
-* the endpoint INL and DNL as they are.
-xkeep0  KEEP     bias_out     keep1    VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-xkeep1  keep1    bias_out     keep2    VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-xkeep2  keep2    bias_out     keep3    VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-xkeep3  keep3    bias_out     keep4    VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-xkeep4  keep4    bias_out     VSS      VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+* About 30 nA (0.4 LSB) from SUM, a copy of the output sink diode at the same
+* width and ten times its length, so that its share holds over corners (29 to
+* 33 nA). A series stack of diode copies was tried and its inner nodes upset
+* the operating point at -40 C. MC conducts at code 0 as well, the loop stays
+* closed there, and VC sits near 0.28 V instead of railing. Every code reads
+* 0.4 LSB high, which leaves the endpoint INL and DNL as they are.
+xkeep   KEEP     bias_out     VSS      VSS  sg13_lv_nmos w=5u l=160u as=2.4p ad=2.4p ps=10.96u pd=10.96u
 
 * ------------------------------------------------------------------------------
 * Start-up
