@@ -179,15 +179,17 @@ xm12_5  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=
 xm12_6  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xm12_7  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
 xm12_8  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* Miller compensation, Cc about 2 pF and Rz about 94 kOhm. Cc sets the loop
-* crossover near 1 MHz at midscale, where the SUM pole of MC against the
-* ladder costs 15 to 25 degrees. The zero of Rz, about 1 MHz in the left half
-* plane, returns that phase. Above it the OTA gain flattens near gm_pair Rz,
-* which the loop, scaled by MC and CFF, keeps under 0 dB at every code and
-* corner. A larger Rz lifts that plateau through 0 dB at slow_cold and moves
-* the crossover onto the output pole.
+* Miller compensation, Cc about 1.6 pF and Rz about 94 kOhm. Cc sets the
+* loop crossover near 1.2 MHz at midscale, where the SUM pole of MC against
+* the ladder costs 15 to 25 degrees. The zero of Rz, about 1 MHz in the left
+* half plane, returns that phase. Above it the OTA gain flattens near
+* gm_pair Rz, which the loop, scaled by MC and CFF, keeps under 0 dB at every
+* code and corner; a larger Rz lifts that plateau through 0 dB at slow_cold.
+* Cc also limits the slew of VC after a large code step (first-stage current
+* over Cc). At 2 pF the step from code 0 to 255 was still 7.8 LSB off after
+* 2 us at fast_hot, and at 1.4 pF the margin there fell to 55 degrees.
 xrz      out1     comp         VSS      rppd w=0.5u l=180u
-xcc      comp     OUT          cap_cmim w=37u l=37u
+xcc      comp     OUT          cap_cmim w=33u l=33u
 
 * ------------------------------------------------------------------------------
 * Keep-alive sink
