@@ -246,17 +246,15 @@ def linearity(folder, args, figures):
         figures.add("dnl_worst_code", dnl_code)
         figures.add("inl_worst_code", inl_code)
 
-    # At code 0 MC carries only leakage and the loop gain is under unity, so
-    # VC rails and SUM floats; the loop figures start at code 1.
-    vc = table.column("vc")[1:]
-    vdd = table.column("vdd")[1:]
-    vsum = table.column("vsum")[1:]
+    # the keep-alive sink holds the loop closed at code 0, so every code counts
+    vc = table.column("vc")
+    vdd = table.column("vdd")
+    vsum = table.column("vsum")
     vdump = table.column("vdump")
-    figures.note(f"code 0 left out of vc_margin_mv and sum_dump_max_uv (VC {table.column('vc')[0]:.3f} V)")
     figures.add("lsb_na", lsb * 1e9)
     figures.add("fullscale_error_pct", fullscale)
     figures.add("vc_margin_mv", np.min(np.minimum(vc - 0.1, vdd - 0.3 - vc)) * 1e3)
-    figures.add("sum_dump_max_uv", np.max(np.abs(vsum - vdump[1:])) * 1e6)
+    figures.add("sum_dump_max_uv", np.max(np.abs(vsum - vdump)) * 1e6)
     figures.add("iref_min_mv", np.min(table.column("viref")) * 1e3)
     figures.add("vdump_min_mv", np.min(vdump) * 1e3)
     figures.add("vdump_max_mv", np.max(vdump) * 1e3)

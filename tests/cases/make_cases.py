@@ -80,10 +80,7 @@ def linearity(folder, inl, vc, current=None, vsum_offset=None, reference=20e-6):
     vdump = 0.2 + 0.004 * np.sin(codes / 20)
     vsum = vdump + (vsum_offset if vsum_offset is not None else 1e-6 * np.cos(codes / 7))
 
-    # code 0 as the real loop leaves it: MC off, VC at the rail, SUM off DUMP
     vc = np.array(vc, dtype=float)
-    vc[0] = 0.0
-    vsum[0] = vdump[0] + 0.05
     write(folder, "linearity.dat", [
         ("v-sweep", codes),
         ("code", codes),
@@ -121,7 +118,7 @@ def linearity_cases(root):
     inl = np.zeros(256)
     feature(inl, 40, 0.7)
     feature(inl, 200, -0.5)
-    linearity(root / "linearity_early", inl, 0.15 + 0.45 * (codes - 1) / 254)
+    linearity(root / "linearity_early", inl, 0.15 + 0.45 * codes / 255)
     inl = np.zeros(256)
     feature(inl, 40, -0.5)
     feature(inl, 200, 0.7)
