@@ -63,7 +63,7 @@ xdr   DUMP IB_DR VDD VSS husmo_dumpref
 xgb   VG DUMP IB_GB VDD VSS PR PD husmo_gatebias_cut
 
 * regulated cascode
-xota  DUMP SUM VC IB_OTA VDD VSS husmo_ota
+xota  DUMP SUM VC SUM IB_OTA VDD VSS husmo_ota
 xmc   OUT SUM VC VSS husmo_cascode
 
 * ladder and drivers

@@ -432,6 +432,17 @@ def test_rail_cut_is_the_gate_bias_cell():
     assert cut == renamed
 
 
+@pytest.mark.parametrize("deck, cut, changed", [
+    ("loop.sp", "husmo_loopcut", {"xota": "xota DUMP SUM VCO SUM IB_OTA VDD VSS husmo_ota"}),
+    ("rail.sp", "husmo_railcut", {"xgb": "xgb VG DUMP IB_GB VDD VSS PR PD husmo_gatebias_cut"}),
+])
+def test_cut_top_levels_follow_the_top_level(deck, cut, changed):
+    top = subcircuit(ROOT / "cells" / "husmo.spice", "husmo")
+    copy = subcircuit(ROOT / "benches" / deck, cut)
+    expected = [changed.get(line.split()[0], line) for line in top]
+    assert copy == expected
+
+
 # ------------------------------------------------------------------------------
 # Full-scale steps
 # ------------------------------------------------------------------------------
