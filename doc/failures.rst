@@ -25,9 +25,40 @@ length follows the swept ramp time, is a ``.tran`` card started with ``run``.
 1.3 Ideal reference sink in the start-up bench
 ----------------------------------------------
 With an ideal 20 uA sink, the IREF node is driven hundreds of volts negative
-while the supply is still at zero. The start-up and settling benches now draw
-the reference through an NMOS mirror (w=80u l=4u), which cannot pull IREF
-below ground, and which shows a dip of IREF under its saturation voltage.
+while the supply is still at zero. The first fix, an NMOS mirror of
+w=80u l=4u, left saturation at the 96 mV that IREF rests at and ran the DAC
+at 18.3 uA (review R17). The start-up bench now gives the same 20 uA with
+50 MOhm and 0.5 pF as every other bench, scaled with the supply during the
+ramp as a reference on the same supply would be, and falling off as IREF
+reaches ground.
+
+1.4 Loop gain read as the OTA's own gain
+----------------------------------------
+The loop deck combined its voltage and current injections as
+(Tv Ti - 1)/(Ti + 1), which is the OTA's gain with its output unloaded. The
+gate side of the break is loaded by CFF and MC, so the printed margins (72,
+59 and 86 degrees) were 46 to 81 degrees too high (review R13). The deck
+now writes both ratios, and ``husmo.measure.double_injection`` combines them
+as (Tv Ti - 1)/(Tv + Ti + 2), tested on a loaded break. A code whose loop
+gain never crosses 1 now fails the row.
+
+1.5 AC operating point at -40 C from the previous solution
+----------------------------------------------------------
+At slow_cold an AC run whose operating point started from the previous
+code's solution fell back to a transient operating point. The loop deck
+resets the circuit before each analysis.
+
+1.6 Supply bench started at code 0
+----------------------------------
+With the loop open at code 0, the first operating point of the supply bench
+needed source stepping and a transient run. The bench now starts at code 255,
+then 128 and 0.
+
+1.7 Parameters in measure times
+-------------------------------
+The drivers bench gave no figures, because ``.param`` values in ``meas ...
+at=`` inside ``.control`` are not expanded (as in 1.2). The times are
+literal.
 
 2 Circuit failures
 ==================
@@ -35,21 +66,146 @@ below ground, and which shows a dip of IREF under its saturation voltage.
 2.1 Slow recovery after large code steps
 ----------------------------------------
 The first function run, with a new code every 2 us, failed by 254 LSB at
-code 255 after code 0. At code 0 MC carries no current, the loop opens, and
-the OTA's first-stage output (node ``out1``) rails at VDD. On the step to
-code 255 that node slews at about 0.1 V/us, because only the small folded
-branch current is left to charge the 0.8 pF Miller capacitor, so MC stays off
-for about 3 us, and the output then overshoots to 27.7 uA before it settles
-near 8 us (tt, ``build/work`` debug run of the settling deck with codes 0 and
-255). The midscale carry, which moves VC only a little, settles in 0.58 us.
-The function bench now loads a code every 10 us, and the recovery itself is
-still open: it needs a VC floor or a keep-alive current through MC at code 0,
-and more slew current at ``out1``. It is listed in ``signoff/pending``.
+code 255 after code 0. At code 0 MC carried no current, the loop opened, and
+the OTA's first-stage output railed at VDD. On the step to code 255 MC stayed
+off for about 3 us, and the output then overshot to 27.7 uA before it
+settled near 8 us. A keep-alive sink in the OTA (one 5 um / 160 um copy of
+its output-sink diode, 29 to 33 nA, about 0.4 LSB) now holds MC on at code 0,
+so VC sits near 0.28 V there and the loop margin at code 0 is 67 to 77 deg.
+A series stack of diode copies was tried first and broke the operating point
+at -40 C. With 40 nA the 255 to 0 step did not settle at fast_hot. The
+function bench loads a code every 2 us and meets its rows.
+
+The full-scale step still misses two project rows (``step.settle_us``
+2.42 to 2.52 us against 2 us, ``step.overshoot_pct`` 60 % against 25 %).
+On 0 to 255, VC must rise about 0.22 V before MC takes the 20 uA, and the
+ladder meanwhile pulls SUM 0.12 to 0.2 V under DUMP. Recharging SUM and the
+ladder (about 45 pF) is the overshoot. DUMP also jumps about 60 mV when the
+dump follower loses its load and returns in about 3 us. Compensation alone
+trades one figure against the other:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Settling
+     - Overshoot
+   * - Cc 2.05 pF, all corners
+     - 2.72 to 2.82 us
+     - 47.7 to 48.4 %
+   * - Cc 1.44 pF, tt
+     - 2.40 us
+     - 61.5 % (fast_hot margin 54.7 deg)
+   * - Cc 2.9 pF, tt
+     - 3.32 us
+     - 31.1 %
+   * - CFF about 1 pF, tt
+     - 2.80 us
+     - 42.9 %
+   * - Cc 1.6 pF, all corners (kept)
+     - 2.42 to 2.52 us
+     - 59.6 to 60.5 %
 
 2.2 Midscale carry over 1 us
 ----------------------------
-With the OTA as committed, the midscale carry settles in 1.41 us at tt,
-1.90 us at slow_cold and 1.58 us at fast_hot (clean-clone CI run), where an
-earlier cut of the same OTA settled in 0.58 us at tt. The cause is the same
-small slew current at the first-stage output as in 2.1. The settling row is
-listed in ``signoff/pending`` until the OTA gets more slew current there.
+The first circuit's carry settled in 1.41 to 1.90 us. It was first put down
+to the slew current at the OTA's first-stage output, which was wrong. The
+true loop margin was 5 to 26 degrees (1.4), with the OTA's output-stage pole
+at the crossover and CFF sized for 3.5 pF on SUM where SUM carries about
+6.3 pF, so the carry rang at 2.4 to 3 MHz. The output stage now runs at about
+4.4 uA, Cc is about 1.6 pF with 94 kOhm in series, and CFF is 1.5 pF. The
+worst margin is 58.3 deg (fast_hot, code 128), and the carry settles in 0.48
+to 0.68 us.
+
+2.3 Systematic offset from the output fingers
+---------------------------------------------
+Wider output-stage fingers moved out1 away from the mirror node and gave
+SUM - DUMP of 95 uV at slow_cold. Fingers of 3 um keep it within 50 uV.
+
+2.4 Function at 2 us per code
+-----------------------------
+With Cc at 2.05 pF, VC slewed too slowly and the function bench failed at
+fast_hot by 7.83 LSB. Cc of 1.6 pF gives 4.65 LSB.
+
+2.5 Whole-circuit DC sweep at -40 C
+-----------------------------------
+At slow_cold nearly every code step of the linearity sweep needs ngspice's
+dynamic gmin stepping (4 to 9 s a code), and some need source stepping or the
+transient fallback, so the sweep and the slow_cold mismatch samples do not
+finish within their 6-minute limit. The kit's PSP103 model has no voltage
+limiting, so the first operating point of every analysis needs one gmin
+stepping at every corner, even for one PMOS diode. The OTA is not the cause,
+since an ideal stand-in fails the same way. The drivers alone, and the
+ladder with ideal gate sources, converge at every code. Drivers and ladder
+with the real dump reference or the real gate-bias generator fail once per
+code, at the step where a driver's inverter chain flips. Attempts, none of
+which closed it: a sweep from code 255 down (no transient fallback at
+nominal, gmin stepping remains), itl2 of 400, more iterations, a shunt
+resistance, nodesets, gminfactor of 100, and the KLU solver (2.5 times
+faster per step and within 0.0001 LSB of the default at tt, but one
+transient fallback at slow_cold). The rows measured by this sweep at
+slow_cold stay in ``signoff/pending``.
+
+2.6 Dump reference current at fast_hot
+--------------------------------------
+The dump reference draws 24.68 uA at code 0 and fast_hot against its 24 uA
+budget. About 4.7 uA is the block's own current, which the bias current
+scales up 1.3 times there. Cutting the keep-alive sink to 5 I_DR would leave
+the follower only 0.26 uA above the replica current at slow_cold (review
+R2), so the row stays missed.
+
+2.7 IREF under 50 mV during start-up
+------------------------------------
+After a 1 us ramp the output reaches its code current while VG and DUMP are
+still rising, and IREF stays under 50 mV for several microseconds (20 mV at
+slow_cold, 7 mV at fast_hot). At fast_hot the output also drops back near
+zero from 5 to 32 us while the OTA starts. A real reference sink drops out
+there, so the start-up times are optimistic. The project row
+``iref_startup`` is listed as missed.
+
+2.8 Bias core without its start-up branch at fast_hot
+-----------------------------------------------------
+The planted fault that removes the bias core's start-up branch is caught at
+tt and slow_cold, but at fast_hot the core starts through leakage (36 us
+after the 1 us ramp). The fault is caught by the startup row at the other
+corners.
+
+2.9 Rail output resistance at ss, 1.08 V, 125 C
+-----------------------------------------------
+At this crossing the VG rail's output resistance is 1520 Ohm and its
+recovery 0.104 us, against 1300 Ohm and 0.1 us. More bleed current gave
+1372 Ohm, a longer resistor at node P 1340 Ohm and 0.076 us, and both
+together 1190 Ohm and 0.074 us but a rail margin of 54.2 deg at ff, 1.32 V,
+-40 C. None is kept. A real fix needs more rail capacitance or a faster
+second pole.
+
+3 Layout failures
+=================
+
+3.1 SUM partly open in LVS
+--------------------------
+The SUM spine ended short of the bottom row's via pad, so six SUM drains
+formed a net of their own. The spine's extent now comes from the pad
+positions.
+
+3.2 Wire resistance hidden by capacitance-only extraction
+---------------------------------------------------------
+With 0.3 um lines and single vias, an R and C extraction of the ladder gave
+INL of 0.068 LSB at fast_hot and 0.090 LSB at slow_cold, against 0.003 to
+0.006 LSB with capacitance only. The errors sat at codes 32, 64 and 128, a
+few ohms of unequal wiring between the branches of stages 1 to 3. Tracks and
+trunks are now 0.8 um with via pairs, unit risers 0.98 um, and the bus
+stacks have via pairs (0.039 to 0.044 LSB with R and C).
+
+3.3 Drive edge after the wider lines
+------------------------------------
+The wide lines raised GS7's wiring to about 300 fF and the slow_cold drive
+edge to 20.43 ns. Gate-only nets (VG, VSS, GS, GD) keep 0.3 um lines, which
+gives 19.4 ns.
+
+3.4 Whole-circuit R and C runs
+------------------------------
+The R and C extraction holds resistors up to 1e12 Ohm, and with it the
+whole-circuit sweep at fast_hot fell back to a transient operating point
+twice and reported 186 LSB, a false point. The R and C check was made on the
+ladder bench alone.
