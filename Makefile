@@ -34,7 +34,7 @@ bench: decks
 
 # Block benches at every crossing corner, two runs at a time. Not part of
 # `make test`, because the configuration lives outside signoff/.
-crossings:
+crossings: gds
 	@mkdir -p build/crossings
 	@failed=""; for bench in $(CROSSING_BENCHES); do \
 	    signoff sim crossings/husmo_crossings.toml $$bench -j 2 --out build/crossings/$$bench \
