@@ -278,6 +278,23 @@ def fullscale(folder, args, figures):
     figures.add("vout_v", table.column("vout")[-1])
 
 
+def settle_after(figures, name, time, current, start, code, final):
+    """Settling time in us to 0.5 LSB after one edge, or FAIL with a note."""
+    stop = time[-1]
+    seconds = measure.settling_time(time, current, start, stop, final, LSB / 2)
+    if seconds is None:
+        figures.note(f"{name} edge at {start:.4g} s not within 0.5 LSB of code {code} by {stop:.4g} s")
+        return FAIL
+    return seconds * 1e6
+
+
+def finals_off(references, finals):
+    """Liveness reasons of DC finals against their measured references."""
+    reasons = [reference_off(value) for value in references.values()]
+    reasons += [off_ideal(finals[code], code, references[code]) for code in finals]
+    return [reason for reason in reasons if reason]
+
+
 def settling(folder, args, figures):
     below, above = CODES // 2 - 1, CODES // 2
     record = read_table(folder / "settling.dat")
@@ -302,20 +319,12 @@ def settling(folder, args, figures):
     settled = {}
     droop = 0.0
     for name, window_time, window_current, window_gate, start, code in steps:
-        stop = window_time[-1]
-        seconds = measure.settling_time(window_time, window_current, start, stop, finals[code], LSB / 2)
-        if seconds is None:
-            figures.note(f"{name} edge at {start:.4g} s not within 0.5 LSB of code {code} by {stop:.4g} s")
-            settled[name] = FAIL
-        else:
-            settled[name] = seconds * 1e6
+        settled[name] = settle_after(figures, name, window_time, window_current, start, code, finals[code])
         before = float(np.interp(start, time, gate))
-        droop = max(droop, measure.largest_drop(window_time, window_gate, start, stop, before))
+        droop = max(droop, measure.largest_drop(window_time, window_gate, start, window_time[-1], before))
 
     # liveness
-    reasons = [reference_off(value) for value in references.values()]
-    reasons += [off_ideal(finals[code], code, references[code]) for code in finals]
-    reasons = [reason for reason in reasons if reason]
+    reasons = finals_off(references, finals)
     step = finals[above] - finals[below]
     if abs(step - references[above] / CODES) > LSB / 2:
         reasons.append(f"DC carry step is {step / LSB:.2f} LSB, not 1 LSB within 50 %")
@@ -354,20 +363,12 @@ def step(folder, args, figures):
     settled = {}
     beyond = {}
     for name, window_time, window_current, start, code, sign in steps:
-        stop = window_time[-1]
-        seconds = measure.settling_time(window_time, window_current, start, stop, finals[code], LSB / 2)
-        if seconds is None:
-            figures.note(f"{name} edge at {start:.4g} s not within 0.5 LSB of code {code} by {stop:.4g} s")
-            settled[name] = FAIL
-        else:
-            settled[name] = seconds * 1e6
+        settled[name] = settle_after(figures, name, window_time, window_current, start, code, finals[code])
         after = window_current[window_time >= start]
         beyond[name] = max(0.0, float(np.max(sign * (after - finals[code])))) / fullscale * 100
 
     # liveness
-    reasons = [reference_off(value) for value in references.values()]
-    reasons += [off_ideal(finals[code], code, references[code]) for code in finals]
-    reasons = [reason for reason in reasons if reason]
+    reasons = finals_off(references, finals)
 
     if reasons:
         figures.dead("; ".join(reasons) + f" (measured up {settled['up']:.4g} us, down {settled['down']:.4g} us)")
