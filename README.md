@@ -38,52 +38,82 @@ potential through the output cascode MC.
           20 uA reference sink
 ```
 
-| Block | File | Function |
-|---|---|---|
-| husmo_ladder | cells/husmo_ladder.spice | 8-stage M-2M ladder, dummy ladders on stages 1 and 2, 2 x 2 composites on stages 1 to 3 |
-| husmo_drivers | cells/husmo_drivers.spice | bit drivers, pull-ups on the VG rail |
-| husmo_gatebias | cells/husmo_gatebias.spice | unit replica that sets VG, VG rail |
-| husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT |
-| husmo_ota | cells/husmo_ota.spice | folded-cascode OTA with common-source output stage |
-| husmo_cascode | cells/husmo_cascode.spice | output cascode MC |
-| husmo_bias | cells/husmo_bias.spice | specific-current bias reference with start-up |
-| husmo | cells/husmo.spice | top level |
+The blocks and their areas are listed below. The drawn cells give the size of
+their layout, and the others the estimate of `make area` (device footprints,
+MOS doubled for wiring and wells, capacitors as drawn).
+
+| Block | File | Function | Area (um2) |
+|---|---|---|---|
+| husmo_ladder | cells/husmo_ladder.spice | 8-stage M-2M ladder, dummy ladders on stages 1 and 2, 2 x 2 composites on stages 1 to 3 | 34,580 drawn (113.1 x 305.8 um) |
+| husmo_drivers | cells/husmo_drivers.spice | bit drivers, pull-ups on the VG rail | 4,474 drawn (105.3 x 42.5 um) |
+| husmo_gatebias | cells/husmo_gatebias.spice | unit replica that sets VG, VG rail with 67 pF | 47,176 estimated |
+| husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT | 7,169 estimated |
+| husmo_ota | cells/husmo_ota.spice | folded-cascode OTA with common-source output stage and code-0 keep-alive sink | 38,775 estimated |
+| husmo_cascode | cells/husmo_cascode.spice | output cascode MC with its feed-forward capacitor | 1,326 estimated |
+| husmo_bias | cells/husmo_bias.spice | specific-current bias reference with start-up | 5,386 estimated |
+| husmo | cells/husmo.spice | top level | about 138,886 before the top-level wiring |
+
+The MIM capacitors of the VG rail (67 pF) and the dump follower's gate
+(8.4 pF) take about 51,000 um2, more than the drawn ladder. No row asks for
+their area, so they are kept.
 
 ## 2 Results
 
-Every figure below is from the schematic (no layout is drawn yet). Run A is
-`bash .ci/run` (`signoff run signoff/husmo.toml`) on a clean clone of commit
-"Sweep benches: 6-minute run limit", 2026-12-24. Run B is `signoff sim` of
-the block benches at tt on the commit before it, whose bias chain is the
-same. Corners
-are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff,
-1.32 V, 125 C).
+The ladder and the drivers are drawn (doc/layout.png) and pass the kit's
+KLayout DRC and netgen LVS in their own configurations, and every
+whole-circuit bench simulates their capacitance-only extraction. The other
+blocks are simulated from their schematics. Run B is `signoff sim` of every
+bench at the three corners on commit 32146fa, 2026-12-25 (build/check,
+build/check_rail and build/check_mm). Corners are tt (1.2 V, 27 C),
+slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C). The table
+gives every locked row and the project's own rows.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Run |
+| Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| DNL, all 256 codes | within 0.7 LSB | 0.006 LSB | not finished | 0.034 LSB | A, linearity |
-| Endpoint INL | within 1 LSB | 0.014 LSB | not finished | 0.037 LSB | A, linearity |
-| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.38 LSB (samples 2 to 19) | not finished | | A, mismatch |
-| Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.011 % | 0.0013 % | 0.045 % | A, fullscale |
-| SUM - DUMP, codes 1 to 255 | 100 uV or less | 26 uV | not finished | 61 uV | A, linearity |
-| VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 206 mV | not finished | 89 mV | A, linearity |
-| Midscale carry settling, worse direction | 1 us or less | 1.41 us (missed) | 1.90 us (missed) | 1.58 us (missed) | A, settling |
-| IREF during the carry, lowest | 50 mV or more | 73.5 mV | 69.8 mV | 79.8 mV | A, settling |
-| Loop phase margin, worst of 10 codes | 55 deg or more | | | 59.1 deg (worst corner) | A, loop |
-| OTA open-loop gain | 70 dB or more | 82.7 dB | | 71.4 dB (worst corner) | A, ota |
-| Drain-end I_REF/I_Dsat | 0.85 to 0.95 | 0.907 | | | B, gatebias |
-| VG rail output resistance, recovery | 1.3 kOhm, 0.1 us | 931 Ohm, 0.060 us | | | B, gatebias |
-| DUMP over a 0 to 20 uA load | 0.19 to 0.26 V | 0.219 to 0.232 V | | | B, dumpref |
-| Bias core supply current | 6 uA or less | 2.47 uA | | | B, bias |
-| Supply current, worst of codes 0, 128, 255 | 80 uA or less | 42.4 uA | | | A, supply |
-| Function, 40 codes, worst settled error | 6.1 LSB | 0.022 LSB | | 0.121 LSB (worst corner) | A, function |
-| Start-up after 1 us and 1 ms supply ramps | 50 us or less | | | 37.3 us (worst corner and ramp) | A, startup |
+| DNL, all 256 codes | within 0.7 LSB | 0.0040 LSB | not finished | 0.0311 LSB | extracted |
+| Endpoint INL | within 1 LSB (stretch 0.5) | 0.0097 LSB | not finished | 0.0342 LSB | extracted |
+| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.376 LSB (samples 2 to 20, sample 1 not finished) | not run in B | | extracted |
+| Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.169 % | 0.196 % | 0.146 % | extracted |
+| Midscale carry settling, worse direction | 1 us or less | 0.48 us | 0.62 us | 0.68 us | extracted |
+| Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 71.8 deg | 77.2 deg | 58.3 deg | extracted |
+| VG rail phase margin, worst of codes 0, 128, 255 | 55 deg or more | 64.0 deg | 67.3 deg | 60.1 deg | extracted |
+| Supply current, worst of codes 0, 128, 255 | 80 uA or less | 46.9 uA | | | extracted |
+| Start-up after 1 us and 1 ms ramps | 50 us or less | 8.1 us | 7.8 us | 37.7 us | extracted |
+| Function, 40 codes every 2 us, worst settled error | 6.1 LSB | 2.45 LSB | 1.49 LSB | 4.65 LSB | extracted |
+| SUM - DUMP, every code | 100 uV or less | 19 uV | not finished | 48 uV | extracted |
+| VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 177 mV | not finished | 54 mV | extracted |
+| IREF, DC, every code | 50 mV or more | 88.8 mV | not finished | 100.2 mV | extracted |
+| IREF during the carry | 50 mV or more | 64.1 mV | 62.0 mV | 72.9 mV | extracted |
+| Full-scale step settling, worse direction | 2 us or less | 2.47 us (missed) | 2.42 us (missed) | 2.52 us (missed) | extracted |
+| Full-scale step overshoot | 25 % or less | 60.5 % (missed) | 59.6 % (missed) | about 60 % (missed) | extracted |
+| IREF during the full-scale steps | 50 mV or more | 58.4 mV | 63.5 mV | 50.8 mV | extracted |
+| IREF after the start-up ramp | 50 mV or more | 85.6 mV | 20.0 mV (missed) | 7.1 mV (missed) | extracted |
+| Bit-7 drive edge, 10 to 90 % | 20 ns or less | 12.0 ns | 19.4 ns | 9.0 ns | extracted |
+| Drain-end I_REF/I_Dsat | 0.85 to 0.95 | 0.907 | 0.919 | 0.888 | schematic |
+| VG rail output resistance | 1300 Ohm or less | 931 Ohm | 932 Ohm | 1008 Ohm | schematic |
+| VG recovery time constant | 0.1 us or less | 0.060 us | 0.072 us | 0.056 us | schematic |
+| Gate-bias generator current | 25 uA or less | 12.4 uA | 9.4 uA | 16.8 uA | schematic |
+| Dump follower current, 0 to 20 uA load | 0.1 uA or more | 1.88 uA | 1.37 uA | 2.74 uA | schematic |
+| Dump reference current at code 0 | 24 uA or less | 23.55 uA | 22.87 uA | 24.68 uA (missed) | schematic |
+| Bias core current | 6 uA or less | 2.47 uA | 1.98 uA | 2.91 uA | schematic |
+| OTA open-loop gain | 70 dB or more | 82.2 dB | 73.7 dB | 71.2 dB | schematic |
+| OTA current | 14 uA or less | 10.6 uA | 8.9 uA | 13.3 uA | schematic |
+| Ladder DNL alone, SUM held at DUMP | within 0.7 LSB | 0.0049 LSB | 0.0040 LSB | 0.0074 LSB | extracted, ladder configuration |
+| Bit-7 edge of the drivers alone | 20 ns or less | 6.2 ns | 9.1 ns | 4.2 ns | extracted, drivers configuration |
 
-The slow_cold corner is not closed. Its whole-circuit DC sweep does not
-finish within the 6-minute run limit, the midscale carry settles too slowly
-at every corner, and a step from code 0 to a high code takes about 7 us to
-recover (doc/failures.rst). All are listed in signoff/pending, with every row
-that is not built yet.
+The slow_cold linearity sweep and the mismatch samples that run it do not
+finish within their 6-minute limit, because nearly every code step there
+needs ngspice's gmin stepping (doc/failures.rst 2.5). The full-scale step
+misses its settling and overshoot rows, the start-up leaves IREF under 50 mV
+for some microseconds at slow_cold and fast_hot, and the dump reference draws
+0.68 uA over its budget at fast_hot. Each is listed in signoff/pending with
+its figure.
+
+An R and C extraction of the ladder alone, run once outside CI, gave INL of
+0.044 LSB at slow_cold and 0.034 LSB at fast_hot, within 0.042 LSB of the
+capacitance-only extraction (review R11). The same extraction in the whole
+circuit ran into false operating points and gave no figure
+(doc/failures.rst 3.4).
 
 ## 3 Use
 
@@ -96,18 +126,28 @@ make typical
 make test
 ```
 
-`make test` runs the pytest tests of the measurement code, then
-`signoff run` on each configuration in signoff/, then prints
-signoff/pending. `make bench BENCH=settling CORNER=slow_cold` runs one bench
-at one corner, and `make tables` writes the gm/ID tables that the sizing
-comments cite (build/gmid/).
+`make test` runs the pytest tests of the measurement code, draws the ladder
+and drivers (`make gds`, into build/gds/), measures LU.b and the wide-metal
+spacing rules on them (`make rules`), then runs `signoff run` on each
+configuration in signoff/ and prints signoff/pending.
+`make bench BENCH=settling CORNER=slow_cold` runs one bench at one corner,
+`make crossings` runs each block's shortest bench at the crossing corners
+(doc/crossings.rst), `make area` prints the area estimates, and
+`make tables` writes the gm/ID tables that the sizing comments cite
+(build/gmid/).
+
+The DAC takes a 20 uA reference into IREF, which must stay at 50 mV or more.
+Code 0 is not zero: a keep-alive sink in the OTA holds MC on, so that the
+loop stays closed, and adds 0.40 LSB at tt, 0.47 LSB at slow_cold and 0.45 LSB at fast_hot (step bench, run B) to every code. Endpoint INL and DNL
+do not see it. The output node may sit anywhere from 0.5 V to VDD - 0.1 V.
 
 The project needs these tools on the machine: ngspice with the kit's OSDI
-models, the IHP SG13G2 kit under PDK_ROOT, Python 3.11 with the packages of
-requirements.txt, and `signoff`, the sign-off command, which judges every
-figure against the locked limits of signoff/husmo.limits.toml. Only a run
-whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every failure is listed in signoff/pending, which CI prints.
+models, the IHP SG13G2 kit under PDK_ROOT, KLayout, Magic and netgen, Python
+3.11 with the packages of requirements.txt, and `signoff`, the sign-off
+command, which judges every figure against the locked limits of
+signoff/husmo.limits.toml. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is listed in
+signoff/pending, which CI prints.
 
 ## 4 Files
 
@@ -116,6 +156,8 @@ every failure is listed in signoff/pending, which CI prints.
 | cells/ | one hand-written SPICE subcircuit per block |
 | benches/ | ngspice benches (benches/function.sp is written by scripts/function_deck.py) |
 | husmo/ | corner headers, gm/ID tables, measurement code (measure.py, post.py) |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
-| tests/ | pytest tests, inputs in tests/cases/ |
-| doc/ | design review record, design failures |
+| scripts/ | layout of the ladder and drivers (layout.py), its rule checks (rules.py) and picture (layout_png.py), area estimate, datasheet plots |
+| signoff/ | sign-off configurations (whole circuit, drawn ladder, drawn drivers), the locked limits, the pending list |
+| crossings/ | configuration of the crossing corners, run outside CI |
+| tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review record, design failures, crossing corners, layout picture |
