@@ -132,19 +132,42 @@ fast_hot by 7.83 LSB. Cc of 1.6 pF gives 4.65 LSB.
 At slow_cold nearly every code step of the linearity sweep needs ngspice's
 dynamic gmin stepping (4 to 9 s a code), and some need source stepping or the
 transient fallback, so the sweep and the slow_cold mismatch samples do not
-finish within their 6-minute limit. The kit's PSP103 model has no voltage
-limiting, so the first operating point of every analysis needs one gmin
-stepping at every corner, even for one PMOS diode. The OTA is not the cause,
-since an ideal stand-in fails the same way. The drivers alone, and the
-ladder with ideal gate sources, converge at every code. Drivers and ladder
-with the real dump reference or the real gate-bias generator fail once per
-code, at the step where a driver's inverter chain flips. Attempts, none of
-which closed it: a sweep from code 255 down (no transient fallback at
-nominal, gmin stepping remains), itl2 of 400, more iterations, a shunt
-resistance, nodesets, gminfactor of 100, and the KLU solver (2.5 times
-faster per step and within 0.0001 LSB of the default at tt, but one
-transient fallback at slow_cold). The rows measured by this sweep at
-slow_cold stay in ``signoff/pending``.
+finish within their 6-minute limit. At tt 13 to 18 steps need it, and tt
+mismatch sample 1 also runs past the limit. The kit's PSP103 model has no
+voltage limiting, so the first operating point of every analysis needs one
+gmin stepping at every corner, even for one PMOS diode, and ngspice's first
+fallback (plain Newton from a fresh junction start) goes to NaN on its first
+iteration.
+
+Only a step in which a driver's inverter chain flips fails. Ramping the bits
+in sub-steps of 1/4 to 1/16 code moves the failure to the sub-step where a
+bit input crosses mid-supply, since the chain's gain turns any crossing into
+a full GS or GD swing. Diagnostic copies of the deck, with ideal stand-ins
+for VG, SUM and DUMP, separate three mechanisms, each of which fails Newton
+on its own:
+
+1. A step that turns a higher bit on while lower bits turn off fails in the
+   drivers and ladder alone. Turn-offs first and turn-ons half a code later
+   cure it there.
+2. A 0 to 1 flip fails with the real dump reference. Current leaves DUMP,
+   and the follower's load feedback (xmpf and xmpc return 1/25 of the
+   follower current into its gate) is positive feedback, which Newton does
+   not cross in one step.
+3. A 1 to 0 flip fails with the real VG rail, because the drivers' pull-ups
+   draw current from the regulated rail in Newton's trial solutions.
+
+The OTA is not the cause, since an ideal stand-in fails the same way.
+Attempts, none of which closed it: a sweep from code 255 down (no transient
+fallback at nominal, gmin stepping remains), bits ramped in sub-steps,
+turn-offs first on the real circuit (worse, transient fallbacks), itl2 of
+400 and 1000, reltol, vntol and abstol changes, a shunt resistance, a larger
+gmin, nodesets, gminfactor of 100, plain resistors in place of the rppd
+resistors, VG or DUMP held through 10 kOhm (DUMP made it worse), and the
+KLU solver with noopiter (about 2.3 s a code, within 0.0001 LSB of the
+default at tt, still about 10 minutes for a slow_cold sweep). A fix needs
+the circuit: a dump reference without positive load feedback, and the
+drivers' pull-ups on a rail of their own. The rows measured by this sweep at
+slow_cold, and the mismatch row, stay in ``signoff/pending``.
 
 2.6 Dump reference current at fast_hot
 --------------------------------------
