@@ -105,6 +105,29 @@ trades one figure against the other:
    * - Cc 1.6 pF, all corners (kept)
      - 2.42 to 2.52 us
      - 59.6 to 60.5 %
+   * - Cc 1.6 pF and a dump sink steered by the follower current (off above
+       about 6.5 uA of follower current, up to 3.3 uA once the follower is
+       cut off)
+     - 2.20 to 2.28 us
+     - 56.9 to 64.3 %
+   * - the same sink at twice the strength
+     - 2.16 to 2.25 us
+     - 55.2 to 64.9 % (function row missed at slow_cold, 7.12 LSB)
+   * - steered sink and a slew boost on the OTA's fold nodes
+     - 1.4 to 2.14 us
+     - 75 to 140 %, ringing
+   * - steered sink and the follower's gate capacitor halved
+     - 2.03 to 2.34 us
+     - 53 to 61 % (function row missed, 9.4 LSB at tt)
+
+The steered sink also met the dump reference's 24 uA budget (23.51 uA at
+fast_hot), but it was not kept. With it, IREF after the start-up ramp fell
+to 4.8 to 6.2 mV at every corner, and at slow_cold the step bench's DC run
+found a second operating point at code 0 with MC off. The overshoot is set
+by DUMP, which jumps about 80 mV within 50 ns when the follower loses its
+20 uA load. Only a sink of about 20 uA acting at once could hold it, which
+the dump reference's budget does not allow. The remaining tail is VG, which
+jumps about 70 mV at the edge and returns over about 1.5 us.
 
 2.2 Midscale carry over 1 us
 ----------------------------
