@@ -192,6 +192,13 @@ the circuit: a dump reference without positive load feedback, and the
 drivers' pull-ups on a rail of their own. The rows measured by this sweep at
 slow_cold, and the mismatch row, stay in ``signoff/pending``.
 
+The same mechanisms reach the loop and rail benches, which start each
+analysis from a fresh operating point. In the clean-clone CI run, at
+slow_cold, the loop bench's operating points at codes 32 and 85 and the rail
+bench's at all three codes converged only by the transient fallback. Their
+output currents match code/256 of the reference, so the points are taken to
+be the real ones, but the fallback is listed as open.
+
 2.6 Dump reference current at fast_hot
 --------------------------------------
 The dump reference draws 24.68 uA at code 0 and fast_hot against its 24 uA

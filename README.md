@@ -62,17 +62,21 @@ their area, so they are kept.
 The ladder and the drivers are drawn (doc/layout.png) and pass the kit's
 KLayout DRC and netgen LVS in their own configurations, and every
 whole-circuit bench simulates their capacitance-only extraction. The other
-blocks are simulated from their schematics. Run B is `signoff sim` of every
-bench at the three corners on commit 32146fa, 2026-12-25 (build/check,
-build/check_rail and build/check_mm). Corners are tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C). The table
-gives every locked row and the project's own rows.
+blocks are simulated from their schematics. Run A is `bash .ci/run` on a
+clean clone of commit f995fbf with an empty HOME, 2026-12-25 (green, 25 min,
+SIGNOFF OPEN for the whole circuit, SIGNOFF PASS for the drawn ladder and
+drivers). Run B is `signoff sim` of every bench at the three corners on
+commit 32146fa, whose circuits and benches are the same; it gave every
+worst-case figure of run A to the printed digit, and the per-corner figures
+below. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
+fast_hot (ff, 1.32 V, 125 C). The table gives every locked row and the
+project's own rows.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
 | DNL, all 256 codes | within 0.7 LSB | 0.0040 LSB | not finished | 0.0311 LSB | extracted |
 | Endpoint INL | within 1 LSB (stretch 0.5) | 0.0097 LSB | not finished | 0.0342 LSB | extracted |
-| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.376 LSB (samples 2 to 20, sample 1 not finished) | not run in B | | extracted |
+| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.376 LSB (samples 2 to 20, sample 1 not finished) | no sample finished (run A) | | extracted |
 | Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.169 % | 0.196 % | 0.146 % | extracted |
 | Midscale carry settling, worse direction | 1 us or less | 0.48 us | 0.62 us | 0.68 us | extracted |
 | Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 71.8 deg | 77.2 deg | 58.3 deg | extracted |
@@ -108,6 +112,13 @@ misses its settling and overshoot rows, the start-up leaves IREF under 50 mV
 for some microseconds at slow_cold and fast_hot, and the dump reference draws
 0.68 uA over its budget at fast_hot. Each is listed in signoff/pending with
 its figure.
+
+At slow_cold the loop bench's operating points at codes 32 and 85, and the
+rail bench's at its three codes, converged only by ngspice's transient
+fallback, which signoff notes in run A. Their output currents agree with
+code/256 of the reference, and their margins lie between those of their
+neighbouring codes, but the fallback is a failure to find and is listed in
+signoff/pending.
 
 An R and C extraction of the ladder alone, run once outside CI, gave INL of
 0.044 LSB at slow_cold and 0.034 LSB at fast_hot, within 0.042 LSB of the
