@@ -116,9 +116,9 @@ its figure.
 At slow_cold the loop bench's operating points at codes 32 and 85, and the
 rail bench's at its three codes, converged only by ngspice's transient
 fallback, which signoff notes in run A. Their output currents agree with
-code/256 of the reference, and their margins lie between those of their
-neighbouring codes, but the fallback is a failure to find and is listed in
-signoff/pending.
+code/256 of the reference, and the loop margins there (88.5 and 91.4 deg)
+lie in the range of the codes around them (80.5 to 95.6 deg), but the
+fallback is a failure to find and is listed in signoff/pending.
 
 An R and C extraction of the ladder alone, run once outside CI, gave INL of
 0.044 LSB at slow_cold and 0.034 LSB at fast_hot, within 0.042 LSB of the
