@@ -1,4 +1,4 @@
-Husmo dump reference: DUMP over a 0 to 20 uA dump load
+Husmo dump reference: DUMP over a 0 to 20 uA ladder load
 * ==============================================================================
 * dumpref.sp                  DUMP and follower current over the dump load
 * ==============================================================================
@@ -16,14 +16,16 @@ xbias ib_ota ib_gb ib_dr_b vdd 0 husmo_bias
 xdut  dump ib_dr vdr 0 husmo_dumpref
 vmdr  ib_dr ib_dr_b 0
 
-* other bias outputs on consumer diodes
+* OTA bias output on a consumer diode
 xl1  p1 p1 vdd vdd sg13_lv_pmos w=4u l=3u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xl2  p2 p2 vdd vdd sg13_lv_pmos w=4u l=3u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 vm1  p1 ib_ota 0
-vm2  p2 ib_gb  0
 
-* dump load, stepped by DC sweep; the ladder is a current sink at DUMP, and a
-* bench mirror would leak microamps at fast_hot with no input
+* The gate-bias replica's source sits on DUMP, so its current returns
+* through DUMP in the DAC and is part of the follower's load.
+xgb  vg dump ib_gb vdd 0 husmo_gatebias
+
+* ladder at codes 0 to 255, stepped by DC sweep; the ladder is a current sink
+* at DUMP, and a bench mirror would leak microamps at fast_hot with no input
 vml  dump lo 0
 iload lo 0 0
 xwd  dump 0 cparasitic c=2p

@@ -10,7 +10,10 @@ process, supply, temperature and passives that the specification's ranges
 allow, with ``make crossings`` (configuration ``crossings/husmo_crossings.toml``,
 the extracted ladder and drivers, every other block from its schematic). The
 figures below are from the run of 2026-12-25 on commit 063cf74, whose run
-folders are under ``build/crossings``. The fullscale figure is the worst of
+folders are under ``build/crossings``. The DUMP and dump reference columns
+come from a second run of the dumpref bench alone on 2026-12-25, after the
+bench gained the gate-bias replica that returns its current through DUMP
+(``doc/failures.rst`` 2.6). The fullscale figure is the worst of
 the bench's eight supply, temperature and output combinations at each
 crossing.
 
@@ -88,8 +91,8 @@ comparison. A figure outside its row's limit is marked as missed.
      - 931
      - 0.060
      - 64.0
-     - 0.219 to 0.232
-     - 23.55
+     - 0.219 to 0.248
+     - 22.38
      - 82.2
      - 10.56
      - 0.149
@@ -100,8 +103,8 @@ comparison. A figure outside its row's limit is marked as missed.
      - 1520 (missed)
      - 0.104 (missed)
      - 68.9
-     - 0.264 to 0.281
-     - 23.39
+     - 0.264 to 0.300
+     - 22.37
      - 72.3
      - 9.07
      - 0.144
@@ -112,8 +115,8 @@ comparison. A figure outside its row's limit is marked as missed.
      - 1136
      - 0.068
      - 61.6
-     - 0.251 to 0.263
-     - 24.53 (missed)
+     - 0.251 to 0.281
+     - 23.06
      - 70.5
      - 12.62
      - 0.110
@@ -124,8 +127,8 @@ comparison. A figure outside its row's limit is marked as missed.
      - 625
      - 0.042
      - 59.2
-     - 0.186 to 0.200
-     - 23.68
+     - 0.186 to 0.211
+     - 22.34
      - 90.1
      - 12.17
      - 0.146
@@ -136,8 +139,8 @@ comparison. A figure outside its row's limit is marked as missed.
      - 744
      - 0.053
      - 63.9
-     - 0.207 to 0.222
-     - 23.09
+     - 0.207 to 0.233
+     - 22.06
      - 91.6
      - 9.85
      - 0.196
@@ -148,8 +151,8 @@ comparison. A figure outside its row's limit is marked as missed.
      - 1085
      - 0.068
      - 65.5
-     - 0.229 to 0.242
-     - 23.26
+     - 0.229 to 0.259
+     - 22.23
      - 82.6
      - 9.59
      - 0.170
@@ -160,8 +163,8 @@ comparison. A figure outside its row's limit is marked as missed.
      - 806
      - 0.054
      - 62.5
-     - 0.209 to 0.221
-     - 23.85
+     - 0.209 to 0.237
+     - 22.53
      - 81.4
      - 11.68
      - 0.126
@@ -172,8 +175,8 @@ comparison. A figure outside its row's limit is marked as missed.
      - 951
      - 0.052
      - 64.4
-     - 0.226 to 0.239
-     - 23.47
+     - 0.226 to 0.256
+     - 22.32
      - 81.6
      - 10.57
      - 0.172
@@ -184,29 +187,31 @@ comparison. A figure outside its row's limit is marked as missed.
      - 913
      - 0.098
      - 63.6
-     - 0.212 to 0.225
-     - 23.63
+     - 0.212 to 0.241
+     - 22.43
      - 82.7
      - 10.60
      - 0.129
 
 Every block works at every crossing: the bias core starts (27.5 us at
-ss_low_hot, its slowest), the follower current stays at 1.51 uA or more, and
+ss_low_hot, its slowest), the follower current stays at 0.545 uA or more, and
 the OTA keeps 70 dB.
 
 3 Misses
 ========
 
-Two rows miss at a crossing. Both are listed in ``signoff/pending`` under the
-crossing configuration's name.
+Two rows miss at one crossing. Both are listed in ``signoff/pending`` under
+the crossing configuration's name.
 
 The VG rail's output resistance and recovery miss at ss_low_hot (1520 Ohm
 and 0.104 us against 1300 Ohm and 0.1 us). Three attempts on a copy did not
 close it without costing the rail margin elsewhere (``doc/failures.rst``
 2.9).
 
-The dump reference draws 24.53 uA at ff_low_hot against 24 uA, as it does at
-fast_hot (``doc/failures.rst`` 2.6).
+The dump reference drew 24.53 uA at ff_low_hot in the first run, against
+24 uA. The bench then loaded DUMP with the whole 20 uA and no replica
+current, and with the replica in place the worst crossing is 23.06 uA
+(``doc/failures.rst`` 2.6).
 
 The ladder's and the drivers' own benches take VG and DUMP from a table of
 the three sign-off corners, so they were not run at the crossings. The

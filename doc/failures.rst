@@ -201,11 +201,18 @@ be the real ones, but the fallback is listed as open.
 
 2.6 Dump reference current at fast_hot
 --------------------------------------
-The dump reference draws 24.68 uA at code 0 and fast_hot against its 24 uA
-budget. About 4.7 uA is the block's own current, which the bias current
-scales up 1.3 times there. Cutting the keep-alive sink to 5 I_DR would leave
-the follower only 0.26 uA above the replica current at slow_cold (review
-R2), so the row stays missed.
+The dumpref bench first gave 24.68 uA at code 0 and fast_hot against the
+24 uA budget. Its load was the whole 20 uA with nothing else on DUMP, but in
+the DAC the gate-bias replica's source sits on DUMP, and its 1.1 to 1.4 uA
+returns there and is taken off the follower's load. The bench now carries
+the real husmo_gatebias on the same bias core, so its DUMP load is that of
+the DAC at code 0 to 255. The supply current at code 0 is 22.03 uA at
+slow_cold, 22.38 uA at tt and 23.04 uA at fast_hot, and the follower's least
+current, now at code 255 with the replica current in, is 0.59 uA at
+slow_cold (runs ``build/dr_*`` on the commit that made the change). Cutting
+the keep-alive sink to 5 I_DR was considered first and not made, because it
+would leave the follower only 0.26 uA above the replica current at
+slow_cold (review R2).
 
 2.7 IREF under 50 mV during start-up
 ------------------------------------

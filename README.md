@@ -97,8 +97,8 @@ project's own rows.
 | VG rail output resistance | 1300 Ohm or less | 931 Ohm | 932 Ohm | 1008 Ohm | schematic |
 | VG recovery time constant | 0.1 us or less | 0.060 us | 0.072 us | 0.056 us | schematic |
 | Gate-bias generator current | 25 uA or less | 12.4 uA | 9.4 uA | 16.8 uA | schematic |
-| Dump follower current, 0 to 20 uA load | 0.1 uA or more | 1.88 uA | 1.37 uA | 2.74 uA | schematic |
-| Dump reference current at code 0 | 24 uA or less | 23.55 uA | 22.87 uA | 24.68 uA (missed) | schematic |
+| Dump follower current, codes 0 to 255 | 0.1 uA or more | 0.78 uA | 0.59 uA | 1.20 uA | schematic, run C |
+| Dump reference current at code 0 | 24 uA or less | 22.38 uA | 22.03 uA | 23.04 uA | schematic, run C |
 | Bias core current | 6 uA or less | 2.47 uA | 1.98 uA | 2.91 uA | schematic |
 | OTA open-loop gain | 70 dB or more | 82.2 dB | 73.7 dB | 71.2 dB | schematic |
 | OTA current | 14 uA or less | 10.6 uA | 8.9 uA | 13.3 uA | schematic |
@@ -109,9 +109,8 @@ The slow_cold linearity sweep and the mismatch samples that run it do not
 finish within their 6-minute limit, because nearly every code step there
 needs ngspice's gmin stepping (doc/failures.rst 2.5). The full-scale step
 misses its settling and overshoot rows, the start-up leaves IREF under 50 mV
-for some microseconds at slow_cold and fast_hot, and the dump reference draws
-0.68 uA over its budget at fast_hot. Each is listed in signoff/pending with
-its figure.
+for some microseconds at slow_cold and fast_hot. Each is listed in
+signoff/pending with its figure.
 
 At slow_cold the loop bench's operating points at codes 32 and 85, and the
 rail bench's at its three codes, converged only by ngspice's transient
