@@ -209,7 +209,7 @@ the real husmo_gatebias on the same bias core, so its DUMP load is that of
 the DAC at code 0 to 255. The supply current at code 0 is 22.03 uA at
 slow_cold, 22.38 uA at tt and 23.04 uA at fast_hot, and the follower's least
 current, now at code 255 with the replica current in, is 0.59 uA at
-slow_cold (runs ``build/dr_*`` on the commit that made the change). Cutting
+slow_cold (``signoff sim`` of the dumpref bench at each corner on commit d66955e). Cutting
 the keep-alive sink to 5 I_DR was considered first and not made, because it
 would leave the follower only 0.26 uA above the replica current at
 slow_cold (review R2).

@@ -68,7 +68,9 @@ SIGNOFF OPEN for the whole circuit, SIGNOFF PASS for the drawn ladder and
 drivers). Run B is `signoff sim` of every bench at the three corners on
 commit 32146fa, whose circuits and benches are the same; it gave every
 worst-case figure of run A to the printed digit, and the per-corner figures
-below. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
+below. Run C is `signoff sim` of the dumpref bench at the three corners on
+commit d66955e, after the bench gained the gate-bias replica that returns
+its current through DUMP. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
 fast_hot (ff, 1.32 V, 125 C). The table gives every locked row and the
 project's own rows.
 
