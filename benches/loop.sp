@@ -14,6 +14,11 @@ Husmo loop: regulated-cascode loop gain by double injection at VC
 * reset circuit, because at -40 C an AC operating point searched from the
 * previous analysis's last solution can fail gmin and source stepping.
 
+* At -40 C the operating point of some codes fails plain Newton, and
+* ngspice's transient fallback then stops on an unsettled point (SUM 1.5 mV
+* under DUMP). Gmin stepping in steps of a factor of 100 finds every point.
+.option gminfactor=100
+
 .param code      = 128
 .param rbit      = 1k
 .func  bit(c, k) {floor((c + 0.5)/2**k) - 2*floor((c + 0.5)/2**(k + 1))}

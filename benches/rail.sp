@@ -16,6 +16,11 @@ Husmo VG rail: regulator loop gain by double injection at the pass-device gate
 * (frequency, complex Tv and Ti) and rail_dc.dat (code, output current, VG);
 * husmo.post combines them as Middlebrook's loop gain.
 
+* At -40 C the operating point of some codes fails plain Newton, and
+* ngspice's transient fallback then stops on an unsettled point (SUM 1.5 mV
+* under DUMP). Gmin stepping in steps of a factor of 100 finds every point.
+.option gminfactor=100
+
 .param code      = 128
 .param rbit      = 1k
 .param vout_bias = {vdd/2 + 0.1}

@@ -187,17 +187,76 @@ turn-offs first on the real circuit (worse, transient fallbacks), itl2 of
 gmin, nodesets, gminfactor of 100, plain resistors in place of the rppd
 resistors, VG or DUMP held through 10 kOhm (DUMP made it worse), and the
 KLU solver with noopiter (about 2.3 s a code, within 0.0001 LSB of the
-default at tt, still about 10 minutes for a slow_cold sweep). A fix needs
-the circuit: a dump reference without positive load feedback, and the
-drivers' pull-ups on a rail of their own. The rows measured by this sweep at
-slow_cold, and the mismatch row, stay in ``signoff/pending``.
+default at tt, still about 10 minutes for a slow_cold sweep).
 
-The same mechanisms reach the loop and rail benches, which start each
-analysis from a fresh operating point. In the clean-clone CI run, at
-slow_cold, the loop bench's operating points at codes 32 and 85 and the rail
-bench's at all three codes converged only by the transient fallback. Their
-output currents match code/256 of the reference, so the points are taken to
-be the real ones, but the fallback is listed as open.
+A second round ran codes 255 to 224 of the schematic circuit at slow_cold
+(ngspice with its default two threads, so the times are only relative) and
+tested the two circuit fixes that the first round proposed. Neither holds:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Steps needing gmin stepping
+     - Transient fallbacks
+   * - circuit as drawn
+     - all 31
+     - 1 fallback
+   * - dump reference without its load feedback (xmpc removed)
+     - all of the first 14, stopped there
+     - 11 fallbacks
+   * - drivers' pull-ups on a rail of their own, tied to VG through 1 kOhm
+       with 8.4 pF
+     - all 31
+     - 3 fallbacks
+   * - the same rail tied through 1 MOhm
+     - all 31
+     - 4 fallbacks
+   * - pull-up n-wells on VDD
+     - all 31
+     - 17 fallbacks
+   * - GS leg driven two stages earlier in the chain
+     - all 31
+     - none
+   * - KLU and gminfactor 100
+     - all 31, 2.3 s a code
+     - none in these steps, but 15 in the first 182 codes of a whole sweep
+
+A sweep over codes that flips no bit converges at once, and the drivers
+alone on an ideal rail converge with no gmin stepping at all. With ideal
+stand-ins for SUM, DUMP and the drivers' rail, 4 of 31 steps need gmin
+stepping. The real OTA and MC loop in place of the SUM stand-in, or the
+drivers on a rail node of their own (even one tied to VG through 1 MOhm),
+brings back every step. The real dump reference was not tried alone.
+
+A likely cause, not confirmed, is the leg node between a switch pair and
+its fixed unit. Newton's trial solutions need not turn the two switches over
+in the same iteration, and while both are off, the fixed unit, close to a current
+source in saturation, asks for a step of tens of volts at that node, which
+forward-biases its junctions. The kit's psp103.va has no $limit, so nothing
+holds the step. Moving the GS leg two stages earlier in the driver chain cut
+the steps that fail with ideal stand-ins from 4 of 31 to 1, but the whole
+circuit still needs gmin stepping at every step. pivtol of 1e-30, rshunt of
+1 GOhm and 10 MOhm and gmin of 1e-10 left every step needing it too. A clamp
+device on each leg node would hold the step, but by estimate (not
+simulated) it would leak up to 10 nA at fast_hot, over 0.1 LSB. No change
+found so far removes the failure without costing accuracy, so the rows
+measured by this sweep at slow_cold and the mismatch row stay in
+``signoff/pending``.
+
+The transient fallback also gives wrong operating points. At code 128 and
+slow_cold it stopped the rail bench at SUM 1.54 mV under DUMP and 10.018 uA,
+while gmin stepping gives SUM 9 uV under DUMP and 10.037 uA. The rail bench
+with KLU or with gminfactor 100 and the whole circuit with default options
+all reach that point, the same to seven digits. The
+earlier reading that the fallback points were real, because their output
+currents lay near code/256 of the reference, was wrong, and the loop
+margin at code 32 was 88.5 deg at the false point against 92.9 deg at the
+true one. The loop and rail benches now set gminfactor to 100, which finds
+every operating point of both at every corner by gmin stepping alone. The
+option changes only the path to the operating point: linearity at tt with
+and without it agrees within 0.000002 LSB (DNL 0.0039968 and 0.0039961, INL
+0.0096928 and 0.0096912 LSB, ``signoff sim`` of both decks on commit 1405b7d).
 
 2.6 Dump reference current at fast_hot
 --------------------------------------

@@ -70,7 +70,9 @@ commit 32146fa, whose circuits and benches are the same; it gave every
 worst-case figure of run A to the printed digit, and the per-corner figures
 below. Run C is `signoff sim` of the dumpref bench at the three corners on
 commit d66955e, after the bench gained the gate-bias replica that returns
-its current through DUMP. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
+its current through DUMP. Run D is `signoff sim` of the loop and rail
+benches at the three corners with gmin stepped by a factor of 100, on the
+circuits of commit 1405b7d. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
 fast_hot (ff, 1.32 V, 125 C). The table gives every locked row and the
 project's own rows.
 
@@ -81,8 +83,8 @@ project's own rows.
 | Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.376 LSB (samples 2 to 20, sample 1 not finished) | no sample finished (run A) | | extracted |
 | Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.169 % | 0.196 % | 0.146 % | extracted |
 | Midscale carry settling, worse direction | 1 us or less | 0.48 us | 0.62 us | 0.68 us | extracted |
-| Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 71.8 deg | 77.2 deg | 58.3 deg | extracted |
-| VG rail phase margin, worst of codes 0, 128, 255 | 55 deg or more | 64.0 deg | 67.3 deg | 60.1 deg | extracted |
+| Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 71.8 deg | 77.2 deg | 58.3 deg | extracted, run D |
+| VG rail phase margin, worst of codes 0, 128, 255 | 55 deg or more | 64.0 deg | 67.3 deg | 60.1 deg | extracted, run D |
 | Supply current, worst of codes 0, 128, 255 | 80 uA or less | 46.9 uA | | | extracted |
 | Start-up after 1 us and 1 ms ramps | 50 us or less | 8.1 us | 7.8 us | 37.7 us | extracted |
 | Function, 40 codes every 2 us, worst settled error | 6.1 LSB | 2.45 LSB | 1.49 LSB | 4.65 LSB | extracted |
@@ -114,12 +116,12 @@ misses its settling and overshoot rows, the start-up leaves IREF under 50 mV
 for some microseconds at slow_cold and fast_hot. Each is listed in
 signoff/pending with its figure.
 
-At slow_cold the loop bench's operating points at codes 32 and 85, and the
-rail bench's at its three codes, converged only by ngspice's transient
-fallback, which signoff notes in run A. Their output currents agree with
-code/256 of the reference, and the loop margins there (88.5 and 91.4 deg)
-lie in the range of the codes around them (80.5 to 95.6 deg), but the
-fallback is a failure to find and is listed in signoff/pending.
+At slow_cold some operating points of the loop and rail benches fail
+plain Newton. In run A ngspice's transient fallback found them, and it
+stopped on false points (SUM 1.5 mV under DUMP at code 128). Both benches
+now step gmin by a factor of 100, which finds every point by gmin stepping
+alone (run D). The worst margins are unchanged, and linearity at tt agrees
+with and without the option within 0.000002 LSB (doc/failures.rst 2.5).
 
 An R and C extraction of the ladder alone, run once outside CI, gave INL of
 0.044 LSB at slow_cold and 0.034 LSB at fast_hot, within 0.042 LSB of the
