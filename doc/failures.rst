@@ -244,6 +244,59 @@ found so far removes the failure without costing accuracy, so the rows
 measured by this sweep at slow_cold and the mismatch row stay in
 ``signoff/pending``.
 
+A third round looked at the drivers and the two soft nodes, with one
+ngspice thread. With the drivers replaced by ideal sources at VG level that
+follow the bits, the whole circuit at slow_cold converges at every step of
+codes 255 to 224 without gmin stepping (3.2 s for the 32 codes), so the
+dump reference, the VG rail and the OTA loop are well posed once the switch
+gates move cleanly. The real drivers are what Newton cannot cross:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drivers and circuit, codes 255 to 224 unless stated
+     - Steps needing gmin stepping
+     - Transient fallbacks
+   * - ideal output stages fed by the real inverter chain
+     - 3 of 31
+     - none
+   * - real output stages fed by ideal inputs
+     - 6 of 31
+     - none
+   * - make-before-break logic (each leg on from the first chain edge, off
+       after the last)
+     - all 31
+     - none
+   * - GD output stage on B itself, GS through one inverter
+     - 12 of 31, every pure bit-0 turn-off among them
+     - none
+   * - the same drivers with DUMP held by an ideal source
+     - 3 of 31
+     - 1
+   * - the same drivers with three times the keep-alive sink (5.4 uA)
+     - 3 of 31
+     - none
+   * - the same drivers over codes 255 to 0 (stopped after 8 minutes)
+     - 64 of the first 252
+     - 10
+   * - the same with a 3.6 uA dump sink switched on by B7 (stopped after 8
+       minutes)
+     - 45 of the first 235
+     - 7
+
+At the top codes the dump follower runs at about 0.7 uA, and by estimate
+its load feedback there has a gain near 1, so DUMP is a soft node. A stiffer DUMP
+(the ideal source, or a larger keep-alive sink) removes most failures
+there, but a larger permanent sink breaks the 24 uA budget, and the
+B7-switched sink, which costs nothing at code 0, only moves the failures.
+Below code 128 they gather at the low codes, where MC carries from about
+30 nA to a few microamperes and SUM is as soft. A stiffer SUM there costs offset at code 0
+(section 2.1). The slow_cold sweep therefore needs both ends of the ladder
+held at low impedance at every code without their supply or offset cost,
+which none of these attempts achieved. The rows that the sweep measures at
+slow_cold and the mismatch row stay in ``signoff/pending`` with this as
+their reason.
+
 The transient fallback also gives wrong operating points. At code 128 and
 slow_cold it stopped the rail bench at SUM 1.54 mV under DUMP and 10.018 uA,
 while gmin stepping gives SUM 9 uV under DUMP and 10.037 uA. The rail bench
