@@ -55,6 +55,40 @@ xmpf FD FD VDD VDD sg13_lv_pmos w=12.5u l=0.5u ng=25 as=3.63p ad=3.63p ps=27u pd
 xmpc G  FD VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 * ------------------------------------------------------------------------------
+* Start-up charger
+* ------------------------------------------------------------------------------
+* With xcg on G, the one-I_DR feed takes about 10 us to bring G up after a
+* fast supply ramp, and DUMP and VG wait for it. While ARM is high, xsw passes
+* 8 I_DR (about 2 uA) from xpq into G. The ramp charges ARM through xca, and
+* only the sense stack, a copy of the gate reference, discharges it as G
+* nears its final value. Nothing holds ARM up, so the branch draws no current
+* once it is off, and at the DC point ARM sits at VSS, 0.33 to 0.49 V under
+* the switch source. A slow ramp leaves ARM low, and G then rises with the
+* feed. xsw is 2 um long to keep its off-state leakage into G at 5 pA at
+* fast_hot (11 pA at 0.5 um).
+*
+* ARM has no DC path while G is dead, so with the bias core's start-up branch
+* removed the slow_cold operating point fails. An off device from ARM to VSS
+* cured that but moved the settling bench's slow_cold point onto ngspice's
+* transient fallback, and was left out.
+
+* source and switch
+xpq  CHARGE IBIAS VDD    VDD sg13_lv_pmos w=32u l=3u ng=8 as=9.28p ad=9.28p ps=36.64u pd=36.64u
+xsw  CHARGE ARM   G      VSS sg13_lv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+
+* arm capacitor, 54 fF
+xca  ARM    VDD   cap_cmim w=6u l=6u
+
+* sense stack, seven 1 um / 0.5 um fingers as in xmd
+xms0 ARM G S1  VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xms1 S1  G S2  VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xms2 S2  G S3  VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xms3 S3  G S4  VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xms4 S4  G S5  VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xms5 S5  G S6  VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xms6 S6  G VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+
+* ------------------------------------------------------------------------------
 * Keep-alive sink
 * ------------------------------------------------------------------------------
 * 7 I_DR (1.8 uA, gm/ID 25, L=2u tables), above the gate-bias replica
