@@ -209,19 +209,84 @@ R2), so the row stays missed.
 
 2.7 IREF under 50 mV during start-up
 ------------------------------------
-After a 1 us ramp the output reaches its code current while VG and DUMP are
-still rising, and IREF stays under 50 mV for several microseconds (20 mV at
-slow_cold, 7 mV at fast_hot). At fast_hot the output also drops back near
-zero from 5 to 32 us while the OTA starts. A real reference sink drops out
-there, so the start-up times are optimistic. The project row
-``iref_startup`` is listed as missed.
+After a 1 us ramp the output reached its code current while VG and DUMP were
+still rising, and IREF stayed under 50 mV for several microseconds (20.0 mV
+at slow_cold, 7.1 mV at fast_hot). DUMP and VG follow the follower gate G,
+which the dump reference feeds with one I_DR (0.21 to 0.33 uA) into the
+8.4 pF of xcg, so G took about 10 us to come up. The dump reference now
+carries a start-up charger. A 54 fF capacitor from VDD charges node ARM
+during the ramp, and while ARM is high an NMOS switch passes 8 I_DR into G.
+A copy of the gate reference stack, with its gates on G, empties ARM as G
+nears its final value. Nothing holds ARM up, so the branch draws no current
+after start-up, and at the DC point the switch gate sits 0.33 to 0.49 V
+under its source (5 pA of leakage into G at fast_hot).
+
+The attempts are listed below. Each gives IREF after the 1 us ramp from
+``signoff sim`` of the startup bench at the three corners. Attempts 1 to 3
+were simulated in a copy of commit 2c8f557 with the cell changed, and the
+kept design is run C (README).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - slow_cold
+     - fast_hot
+     - Outcome
+   * - 1, xcg halved to 53 um x 53 um (4.2 pF)
+     - 84.0 mV
+     - 84.0 mV
+     - 16.3 mV
+     - not kept, rail margin 55.8 deg at fast_hot
+   * - 2, xcg cut to 1 um x 1 um
+     - 85.9 mV
+     - 85.9 mV
+     - 39.4 mV
+     - not kept, rail margin 3.4 deg at fast_hot (code 0)
+   * - 3, charger released by one 1 um / 1 um sense device, 150 fF on ARM
+     - 84.6 mV
+     - 86.8 mV
+     - 28.1 mV
+     - not kept, the sense released near G = 0.16 V at fast_hot (about half
+       its final value)
+   * - 4, charger released by a copy of the gate stack, 54 fF on ARM
+     - 84.5 mV
+     - 86.7 mV
+     - 30.0 mV
+     - kept
+
+With the kept charger, G reaches about 60 % (fast_hot) to 90 % (tt,
+slow_cold) of its final value before the switch opens. Design reruns of the
+same deck with a 0.5 um switch and 16 I_DR, or with 150 fF on ARM, gave the
+same fast_hot figure within 0.2 mV. The rail, loop, settling, function, step
+and supply figures and the dump reference's current are unchanged (run C).
+
+The row is still missed at fast_hot, where the minimum now falls inside a
+stall of the OTA. Its sink-bias kick turns off between 6 and 8 us with
+bias_sink at 0.22 V (0.29 V final, still rising at 60 us), the sinks cannot
+carry the pair current, and the fold nodes rise to the tail. VC falls to 0
+by 10 us and stays there until about 32 us, the output drops to 0.26 uA, SUM
+sits near 65 mV, and the DUMP branches of the ladder alone feed the
+reference sink. IREF is 30 mV at 10 us and 51 mV at 30 us. A diagnostic run
+without xcg, with the bias core's VR forced to follow the ramp, shortened
+the stall to 8 to 20 us and still gave 49.7 mV, so the dump reference and
+the bias core cannot close the row alone. A fix needs the OTA's kick to hold
+until the sinks carry the pair current. A real reference sink also drops out
+in the stall, so the fast_hot start-up time is optimistic. The project row
+``iref_startup`` stays listed as missed.
 
 2.8 Bias core without its start-up branch at fast_hot
 -----------------------------------------------------
 The planted fault that removes the bias core's start-up branch is caught at
-tt and slow_cold, but at fast_hot the core starts through leakage (36 us
-after the 1 us ramp). The fault is caught by the startup row at the other
-corners.
+tt, where the output never starts within the record. At fast_hot the core
+starts through leakage (37.3 us after the 1 us ramp, with the charger of
+2.7). At slow_cold the fault used to fail the row as well, but with the
+charger the DC run at full supply no longer converges there, because node
+ARM has no DC path while G is dead, and the slow_cold runs give no value. An
+off device from ARM to VSS let that point converge, but it moved the
+settling bench's slow_cold operating point onto ngspice's transient
+fallback, where the carry step read 1.61 LSB, so it was not kept.
 
 2.9 Rail output resistance at ss, 1.08 V, 125 C
 -----------------------------------------------

@@ -47,11 +47,11 @@ MOS doubled for wiring and wells, capacitors as drawn).
 | husmo_ladder | cells/husmo_ladder.spice | 8-stage M-2M ladder, dummy ladders on stages 1 and 2, 2 x 2 composites on stages 1 to 3 | 34,580 drawn (113.1 x 305.8 um) |
 | husmo_drivers | cells/husmo_drivers.spice | bit drivers, pull-ups on the VG rail | 4,474 drawn (105.3 x 42.5 um) |
 | husmo_gatebias | cells/husmo_gatebias.spice | unit replica that sets VG, VG rail with 67 pF | 47,176 estimated |
-| husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT | 7,169 estimated |
+| husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT, start-up charger on the follower gate | 7,560 estimated |
 | husmo_ota | cells/husmo_ota.spice | folded-cascode OTA with common-source output stage and code-0 keep-alive sink | 38,775 estimated |
 | husmo_cascode | cells/husmo_cascode.spice | output cascode MC with its feed-forward capacitor | 1,326 estimated |
 | husmo_bias | cells/husmo_bias.spice | specific-current bias reference with start-up | 5,386 estimated |
-| husmo | cells/husmo.spice | top level | about 138,886 before the top-level wiring |
+| husmo | cells/husmo.spice | top level | about 139,277 before the top-level wiring |
 
 The MIM capacitors of the VG rail (67 pF) and the dump follower's gate
 (8.4 pF) take about 51,000 um2, more than the drawn ladder. No row asks for
@@ -68,9 +68,13 @@ SIGNOFF OPEN for the whole circuit, SIGNOFF PASS for the drawn ladder and
 drivers). Run B is `signoff sim` of every bench at the three corners on
 commit 32146fa, whose circuits and benches are the same; it gave every
 worst-case figure of run A to the printed digit, and the per-corner figures
-below. Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
-fast_hot (ff, 1.32 V, 125 C). The table gives every locked row and the
-project's own rows.
+below. Run C is `signoff sim` of the dumpref, startup, rail, settling,
+function and step benches at the three corners, the loop bench at tt and
+fast_hot and the supply bench at tt, on the circuit of commit 029e634, after
+the dump reference gained its start-up charger (doc/failures.rst 2.7). It
+repeated every figure of run B in the table except those marked C. Corners
+are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V,
+125 C). The table gives every locked row and the project's own rows.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
@@ -82,7 +86,7 @@ project's own rows.
 | Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 71.8 deg | 77.2 deg | 58.3 deg | extracted |
 | VG rail phase margin, worst of codes 0, 128, 255 | 55 deg or more | 64.0 deg | 67.3 deg | 60.1 deg | extracted |
 | Supply current, worst of codes 0, 128, 255 | 80 uA or less | 46.9 uA | | | extracted |
-| Start-up after 1 us and 1 ms ramps | 50 us or less | 8.1 us | 7.8 us | 37.7 us | extracted |
+| Start-up after 1 us and 1 ms ramps | 50 us or less | 8.1 us | 6.7 us (C) | 37.7 us | extracted |
 | Function, 40 codes every 2 us, worst settled error | 6.1 LSB | 2.45 LSB | 1.49 LSB | 4.65 LSB | extracted |
 | SUM - DUMP, every code | 100 uV or less | 19 uV | not finished | 48 uV | extracted |
 | VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 177 mV | not finished | 54 mV | extracted |
@@ -91,7 +95,7 @@ project's own rows.
 | Full-scale step settling, worse direction | 2 us or less | 2.47 us (missed) | 2.42 us (missed) | 2.52 us (missed) | extracted |
 | Full-scale step overshoot | 25 % or less | 60.5 % (missed) | 59.6 % (missed) | about 60 % (missed) | extracted |
 | IREF during the full-scale steps | 50 mV or more | 58.4 mV | 63.5 mV | 50.8 mV | extracted |
-| IREF after the start-up ramp | 50 mV or more | 85.6 mV | 20.0 mV (missed) | 7.1 mV (missed) | extracted |
+| IREF after the start-up ramp | 50 mV or more | 84.5 mV (C) | 86.7 mV (C) | 30.0 mV (missed, C) | extracted |
 | Bit-7 drive edge, 10 to 90 % | 20 ns or less | 12.0 ns | 19.4 ns | 9.0 ns | extracted |
 | Drain-end I_REF/I_Dsat | 0.85 to 0.95 | 0.907 | 0.919 | 0.888 | schematic |
 | VG rail output resistance | 1300 Ohm or less | 931 Ohm | 932 Ohm | 1008 Ohm | schematic |
@@ -109,9 +113,9 @@ The slow_cold linearity sweep and the mismatch samples that run it do not
 finish within their 6-minute limit, because nearly every code step there
 needs ngspice's gmin stepping (doc/failures.rst 2.5). The full-scale step
 misses its settling and overshoot rows, the start-up leaves IREF under 50 mV
-for some microseconds at slow_cold and fast_hot, and the dump reference draws
-0.68 uA over its budget at fast_hot. Each is listed in signoff/pending with
-its figure.
+for some microseconds at fast_hot while the OTA stalls, and the dump
+reference draws 0.68 uA over its budget at fast_hot. Each is listed in
+signoff/pending with its figure.
 
 At slow_cold the loop bench's operating points at codes 32 and 85, and the
 rail bench's at its three codes, converged only by ngspice's transient
