@@ -13,7 +13,11 @@ figures below are from the run of 2026-12-25 on commit 063cf74, whose run
 folders are under ``build/crossings``. The DUMP and dump reference columns
 come from a second run of the dumpref bench alone on 2026-12-25, after the
 bench gained the gate-bias replica that returns its current through DUMP
-(``doc/failures.rst`` 2.6). The fullscale figure is the worst of
+(``doc/failures.rst`` 2.6). The rail margin column was repeated on commit
+d9367f2, after the rail bench began to step gmin by a factor of 100. Every
+operating point then converged without ngspice's transient fallback, and
+every margin agreed with the first run within 0.1 deg. The fullscale figure
+is the worst of
 the bench's eight supply, temperature and output combinations at each
 crossing.
 
