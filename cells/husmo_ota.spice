@@ -206,25 +206,19 @@ xkeep   KEEP     bias_out     VSS      VSS  sg13_lv_nmos w=5u l=160u as=2.4p ad=
 * Start-up
 * ------------------------------------------------------------------------------
 * The sink gates carry about 140 pF and the mirror gates about 14 pF, which
-* the bias diodes alone charge in some 80 us. Each helper switches itself
-* off in steady state, where only its sense branch carries current.
+* the bias diodes alone charge in some 80 us. Each helper switches itself off
+* in steady state with a current margin of 2.5 to 3.6.
 *
-* Sink bias kick, 4 uA while bias_sink is low. At 2 uA, with its sense tripping
-* 70 mV under the final bias_sink, the kick let go while the sinks could not
-* carry the pair current at fast_hot, and the first stage stalled for about
-* 25 us with VC at 0. A faster kick overshoots bias_sink and rings the loop
-* (6 uA from 2u x 1u devices).
-xkick0  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xkick1  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xkick2  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-xkick3  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=4u l=4u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+* sink bias kick, 2 uA while bias_sink is low
+xkick0  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xkick1  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xkick2  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xkick3  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xkicks  kick     kick_en      bias_sink VSS  sg13_lv_nmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-* kick_en falls once the sense outruns the pull-up, at about 75 % of the sink
-* diode's final current. The sense has the diode's length and the pull-up has
-* the width of xbsink, so the ratio holds over corners (sense 1.32 to 1.41
-* times the pull-up at the DC point, 0.11 to 0.14 uA).
-xkickp  kick_en  IBIAS        VDD      VDD  sg13_lv_pmos w=1.6u l=16u as=0.768p ad=0.768p ps=4.16u pd=4.16u
-xkickn  kick_en  bias_sink    VSS      VSS  sg13_lv_nmos w=4u l=124u as=1.92p ad=1.92p ps=8.96u pd=8.96u
+* kick_en falls once the 1u x 25u sense device outruns the 62 nA pull-up,
+* a few tens of millivolts under the final bias_sink
+xkickp  kick_en  IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+xkickn  kick_en  bias_sink    VSS      VSS  sg13_lv_nmos w=1u l=25u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 * mirror pull-down, 2 uA while node mirror is within about 0.35 V of VDD
 xpulls  pull_en  mirror       VDD      VDD  sg13_lv_pmos w=0.5u l=5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 xpullp  pull_en  bias_out     VSS      VSS  sg13_lv_nmos w=0.6u l=8u as=0.288p ad=0.288p ps=2.16u pd=2.16u
