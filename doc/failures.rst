@@ -395,6 +395,68 @@ until the sinks carry the pair current. A real reference sink also drops out
 in the stall, so the fast_hot start-up time is optimistic. The project row
 ``iref_startup`` stays listed as missed.
 
+A kick that holds until the sinks carry the pair current was tried next. Its
+sense is a 4u x 124u copy of the sink diode against a 1.6u x 16u pull-up from
+IBIAS, so kick_en falls at about 75 % of the diode's final current at every
+corner (the sense outruns the pull-up by 1.32 to 1.41 at the DC point). The
+present sense (1u x 25u against 0.5u x 8u) trips 70 mV under the final
+bias_sink at fast_hot. At slow_cold it outruns its pull-up by only 8 %, so
+the kick there stays partly on at the DC point and feeds 16 nA into
+bias_sink.
+
+The attempts are listed below. Attempts 5 to 10 were simulated by ngspice
+from the fast_hot startup deck of ``signoff sim`` on commit d9367f2, with
+the OTA changed and the 1 us ramp only. Attempt 10 is also run F, which is
+``signoff sim`` of the startup, ota, supply, step, function, settling and
+loop benches at the three corners on commit 6fca16b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - IREF at fast_hot
+     - Outcome
+   * - 5, present sense lengthened to 1u x 60u
+     - 27.0 mV
+     - not kept, the sense never outruns its pull-up at fast_hot, so 91 nA
+       of kick stays on and bias_sink rests at 0.32 V instead of 0.30 V
+   * - 6, sense 4u x 124u, pull-up 0.5u x 4u
+     - 28.2 mV
+     - not kept, a margin of 1.04 at fast_hot, and bias_sink oscillates
+       between 0.31 and 0.34 V
+   * - 7, sense 4u x 124u, pull-up 1.6u x 16u, kick 2 uA
+     - 29.1 mV
+     - not kept, bias_sink reaches 0.26 V only at 8 us and VC still falls
+       to 0.06 V
+   * - 8, as 7 with a 6 uA kick (6u x 4u devices)
+     - 45.4 mV
+     - not kept, no stall but a lower minimum than 10
+   * - 9, as 7 with a 6 uA kick (2u x 1u devices)
+     - 45.8 mV
+     - not kept, bias_sink overshoots to 0.36 V and VC rings for 4 us
+   * - 10, as 7 with a 4 uA kick (4u x 4u devices)
+     - 46.6 mV
+     - not kept, the settling bench's slow_cold DC point at code 127 fails
+       gmin and source stepping, and the transient fallback gives a carry
+       step of 1.77 LSB (run F)
+
+With attempt 10 the stall is gone. After 6 us IREF stays above 71 mV at
+fast_hot, and the start-up time there falls from 37.7 us to 12.3 us. At tt
+the minimum falls from 84.5 mV to 77.4 mV and the start-up takes 11.5 us
+instead of 8.1 us, and at slow_cold the figures are 85.6 mV and 7.1 us (run
+F). The output current at code 128 moves by at most 0.3 nA (slow_cold, where
+the 16 nA of kick is gone). The loop margins, the OTA, supply and step figures
+and the other settling figures are those of the present design, and the
+function bench's worst error moves from 1.49 to 1.72 LSB at slow_cold and
+from 4.65 to 4.70 LSB at fast_hot.
+
+Even without the stall the row stays missed at fast_hot. IREF dips to 46.6
+mV at 4 us, while VG passes its minimum of 0.32 V (0.40 V final) and DUMP
+sits near 0.20 V. The same dip was 47.6 mV with the present OTA, hidden
+under the stall, so no change inside the OTA can close the row. The dip
+belongs to the dump reference's charger, which leaves G at about 60 % of its
+final value at fast_hot. The kick is left as it was.
+
 2.8 Bias core without its start-up branch at fast_hot
 -----------------------------------------------------
 The planted fault that removes the bias core's start-up branch is caught at
