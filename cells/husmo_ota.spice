@@ -206,8 +206,9 @@ xkeep   KEEP     bias_out     VSS      VSS  sg13_lv_nmos w=5u l=160u as=2.4p ad=
 * Start-up
 * ------------------------------------------------------------------------------
 * The sink gates carry about 140 pF and the mirror gates about 14 pF, which
-* the bias diodes alone charge in some 80 us. Each helper switches itself off
-* in steady state with a current margin of 2.5 to 3.6.
+* the bias diodes alone charge in some 80 us. The kick's sense outruns its
+* pull-up by only 1.08 times at slow_cold (1.6 at tt, 2.1 at fast_hot), so at
+* -40 C the kick stays partly on and feeds about 16 nA into bias_sink.
 *
 * sink bias kick, 2 uA while bias_sink is low
 xkick0  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u

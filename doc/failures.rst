@@ -383,7 +383,7 @@ and supply figures and the dump reference's current are unchanged (run E).
 
 The row is still missed at fast_hot, where the minimum now falls inside a
 stall of the OTA. Its sink-bias kick turns off between 6 and 8 us with
-bias_sink at 0.22 V (0.29 V final, still rising at 60 us), the sinks cannot
+bias_sink at 0.22 V (0.30 V at the DC point, still rising at 60 us), the sinks cannot
 carry the pair current, and the fold nodes rise to the tail. VC falls to 0
 by 10 us and stays there until about 32 us, the output drops to 0.26 uA, SUM
 sits near 65 mV, and the DUMP branches of the ladder alone feed the
@@ -477,6 +477,20 @@ recovery 0.104 us, against 1300 Ohm and 0.1 us. More bleed current gave
 together 1190 Ohm and 0.074 us but a rail margin of 54.2 deg at ff, 1.32 V,
 -40 C. None is kept. A real fix needs more rail capacitance or a faster
 second pole.
+
+2.10 OTA start-up kick at slow_cold
+-----------------------------------
+The sink-bias kick of the OTA was meant to switch itself off with a current
+margin of 2.5 to 3.6. Transient runs of the startup deck at the three
+corners, made while the kick of 2.7 was tried, show the sense only 1.08
+times stronger than its pull-up at slow_cold (about 67 nA against 62 nA), 1.6
+times at tt and 2.1 times at fast_hot. At the slow_cold DC point kick_en
+sits at 0.60 V and about 16 nA of kick current flows into bias_sink, so the
+kick draws static current and takes part in setting that node. No row
+misses because of it. The stronger sense of attempt 10 in 2.7 removed the
+leak but moved a slow_cold operating point of the settling bench onto the
+transient fallback, so the kick is unchanged and the finding is listed in
+``signoff/pending``.
 
 3 Layout failures
 =================
