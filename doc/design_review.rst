@@ -175,9 +175,14 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
        to a transient operating point, so the slow_cold sweeps and mismatch
        samples ran past their limit.
      - serious
-     - Every block converges at every corner without the fallback.
-     - ``linearity`` and ``mismatch`` at slow_cold within their run limit, no
-       transient-fallback note in the sign-off log
+     - Every block bench converges at every corner without the fallback,
+       and the loop and rail benches step gmin by a factor of 100, which
+       keeps them off it. Open for the whole-circuit sweep at slow_cold,
+       where the drivers' flips need gmin stepping at nearly every code
+       (``doc/failures.rst`` 2.5).
+     - ``linearity`` and ``mismatch`` at slow_cold within their run limit
+       (listed in ``signoff/pending``), no transient-fallback note in the
+       sign-off log
    * - R17
      - The 80 um / 4 um mirror sink of the transient benches carried
        18.3 uA at the 96 mV that IREF rests at, out of saturation.
