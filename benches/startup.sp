@@ -4,6 +4,11 @@ Husmo start-up: supply ramp from a true zero state at code 128
 * ==============================================================================
 .include cells/husmo.spice
 
+* At -40 C the DC run at full supply fails plain Newton, and ngspice's
+* transient fallback can stop on an unsettled point. Gmin stepping in steps
+* of a factor of 100 finds it.
+.option gminfactor=100
+
 .param ramp_us   = 1
 .param tstart    = 1u
 .param tsettle   = 60u

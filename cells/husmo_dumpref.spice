@@ -67,17 +67,17 @@ xmpc G  FD VDD VDD sg13_lv_pmos w=0.5u l=0.5u as=0.24p ad=0.24p ps=1.96u pd=1.96
 * feed. xsw is 2 um long to keep its off-state leakage into G at 5 pA at
 * fast_hot (11 pA at 0.5 um).
 *
-* ARM has no DC path while G is dead, so with the bias core's start-up branch
-* removed the slow_cold operating point fails. An off device from ARM to VSS
-* cured that but moved the settling bench's slow_cold point onto ngspice's
-* transient fallback, and was left out.
+* xlk, an off device, gives ARM a DC path while G is dead, so that an
+* operating point exists with the bias core stalled. Its leakage is too
+* small to empty ARM during a ramp.
 
 * source and switch
 xpq  CHARGE IBIAS VDD    VDD sg13_lv_pmos w=32u l=3u ng=8 as=9.28p ad=9.28p ps=36.64u pd=36.64u
 xsw  CHARGE ARM   G      VSS sg13_lv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 
-* arm capacitor, 54 fF
+* arm capacitor, 54 fF, and leaker
 xca  ARM    VDD   cap_cmim w=6u l=6u
+xlk  ARM    VSS   VSS    VSS sg13_lv_nmos w=0.5u l=2u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
 * sense stack, seven 1 um / 0.5 um fingers as in xmd
 xms0 ARM G S1  VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u

@@ -306,7 +306,9 @@ earlier reading that the fallback points were real, because their output
 currents lay near code/256 of the reference, was wrong, and the loop
 margin at code 32 was 88.5 deg at the false point against 92.9 deg at the
 true one. The loop and rail benches now set gminfactor to 100, which finds
-every operating point of both at every corner by gmin stepping alone. The
+every operating point of both at every corner by gmin stepping alone, and
+the startup and function benches do the same since the charger of 2.7 (see
+2.8). The
 option changes only the path to the operating point: linearity at tt with
 and without it agrees within 0.000002 LSB (DNL 0.0039968 and 0.0039961, INL
 0.0096928 and 0.0096912 LSB, ``signoff sim`` of both decks on commit 1405b7d).
@@ -457,17 +459,25 @@ under the stall, so no change inside the OTA can close the row. The dip
 belongs to the dump reference's charger, which leaves G at about 60 % of its
 final value at fast_hot. The kick is left as it was.
 
-2.8 Bias core without its start-up branch at fast_hot
------------------------------------------------------
+2.8 Bias core without its start-up branch
+----------------------------------------
 The planted fault that removes the bias core's start-up branch is caught at
-tt, where the output never starts within the record. At fast_hot the core
-starts through leakage (37.3 us after the 1 us ramp, with the charger of
-2.7). At slow_cold the fault used to fail the row as well, but with the
-charger the DC run at full supply no longer converges there, because node
-ARM has no DC path while G is dead, and the slow_cold runs give no value. An
-off device from ARM to VSS let that point converge, but it moved the
-settling bench's slow_cold operating point onto ngspice's transient
-fallback, where the carry step read 1.61 LSB, so it was not kept.
+tt and slow_cold, where the output never starts within the record. At
+fast_hot the core starts through leakage (37.3 us after the 1 us ramp, with
+the charger of 2.7).
+
+With the charger first merged, node ARM had no DC path while G was dead, so
+the faulted circuit's DC run at slow_cold gave no value. The startup row
+then read as an error and not as a failure, and the clean-clone CI run
+failed because the fault was not caught. An off device (xlk) from ARM to
+VSS now gives that point a DC path. In the design it moved the slow_cold
+DC runs of the startup and function benches onto ngspice's transient
+fallback, which stopped on false points (16.0 LSB in the function bench at
+code 255). Both benches now step gmin by a factor of 100, as the loop and
+rail benches do (2.5), and find the true points. With the fault in place
+the startup row reads 999 us at tt and slow_cold and 37.3 us at fast_hot
+(``signoff sim`` of the startup bench on a patched copy of commit
+d9367f2 with xlk added).
 
 2.9 Rail output resistance at ss, 1.08 V, 125 C
 -----------------------------------------------
