@@ -4,6 +4,11 @@ Husmo step: full-scale code steps 0 to 255 and back into the 2 pF node
 * ==============================================================================
 .include cells/husmo.spice
 
+* At -40 C the operating point at code 255 fails plain Newton, and ngspice's
+* transient fallback can stop on an unsettled point. Gmin stepping in steps
+* of a factor of 100 finds it.
+.option gminfactor=100
+
 .param vout_bias = {vdd/2 + 0.1}
 .param rbit      = 1k
 .param edge      = 1n

@@ -312,6 +312,12 @@ the startup and function benches do the same since the charger of 2.7 (see
 option changes only the path to the operating point: linearity at tt with
 and without it agrees within 0.000002 LSB (DNL 0.0039968 and 0.0039961, INL
 0.0096928 and 0.0096912 LSB, ``signoff sim`` of both decks on commit 1405b7d).
+The option was not given to the linearity deck. Tried on tt mismatch
+samples 1 to 9, it let sample 7 finish but sent sample 2 through the
+transient fallback to a false 3.95 LSB. Without it, the clean-clone CI run
+on commit 5eddd82 found the same kind of false point in tt sample 11
+(3.68 LSB), and samples 1 and 7 did not finish. The charger of 2.7 added
+devices, which changed every sample's draw.
 
 2.6 Dump reference current at fast_hot
 --------------------------------------

@@ -86,7 +86,7 @@ project's own rows.
 |---|---|---|---|---|---|
 | DNL, all 256 codes | within 0.7 LSB | 0.0040 LSB | not finished | 0.0311 LSB | extracted |
 | Endpoint INL | within 1 LSB (stretch 0.5) | 0.0097 LSB | not finished | 0.0342 LSB | extracted |
-| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.376 LSB (samples 2 to 20, sample 1 not finished) | no sample finished (run A) | | extracted |
+| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.418 LSB (17 samples; 1 and 7 not finished, 11 at a false point, 3.68 LSB) | no sample finished (run A) | | extracted |
 | Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.169 % | 0.196 % | 0.146 % | extracted |
 | Midscale carry settling, worse direction | 1 us or less | 0.48 us | 0.62 us | 0.68 us | extracted |
 | Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 71.8 deg | 77.2 deg | 58.3 deg | extracted, run D |
