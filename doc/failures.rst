@@ -314,10 +314,10 @@ and without it agrees within 0.000002 LSB (DNL 0.0039968 and 0.0039961, INL
 0.0096928 and 0.0096912 LSB, ``signoff sim`` of both decks on commit 1405b7d).
 The option was not given to the linearity deck. Tried on tt mismatch
 samples 1 to 9, it let sample 7 finish but sent sample 2 through the
-transient fallback to a false 3.95 LSB. Without it, the clean-clone CI run
-on commit 5eddd82 found the same kind of false point in tt sample 11
-(3.68 LSB), and samples 1 and 7 did not finish. The charger of 2.7 added
-devices, which changed every sample's draw.
+transient fallback to a false 3.95 LSB. Without it, the clean-clone CI runs
+on commits 5eddd82 and a3c7802 found the same kind of false point in tt
+sample 11 (3.68 LSB), and samples 1 and 7 did not finish. The charger of 2.7
+added devices, which most likely changed every sample's draw.
 
 2.6 Dump reference current at fast_hot
 --------------------------------------
@@ -480,7 +480,9 @@ VSS now gives that point a DC path. In the design it moved the slow_cold
 DC runs of the startup and function benches onto ngspice's transient
 fallback, which stopped on false points (16.0 LSB in the function bench at
 code 255). Both benches now step gmin by a factor of 100, as the loop and
-rail benches do (2.5), and find the true points. With the fault in place
+rail benches do (2.5), and find the true points. The step bench's DC run at
+code 0 fell back in the same way at slow_cold (a code-0 offset of 0.00004
+LSB against 0.47 LSB at the true point), and it steps gmin by 100 too. With the fault in place
 the startup row reads 999 us at tt and slow_cold and 37.3 us at fast_hot
 (``signoff sim`` of the startup bench on a patched copy of commit
 d9367f2 with xlk added).

@@ -77,7 +77,10 @@ startup, rail, settling, function and step benches at the three corners,
 the loop bench at tt and fast_hot and the supply bench at tt, on commit
 029e634, where the dump reference gained its start-up charger
 (doc/failures.rst 2.7); it repeated every figure of runs B and D in the
-table except those marked E.
+table except those marked E. Run G is `bash .ci/run` on a clean clone of
+commit a3c7802 with an empty HOME, 2026-12-25 (green, 27 min, SIGNOFF OPEN
+for the whole circuit, SIGNOFF PASS for the ladder and drivers). It gave
+every worst-case figure of the table again, and the mismatch figures.
 Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and fast_hot
 (ff, 1.32 V, 125 C). The table gives every locked row and the
 project's own rows.
@@ -86,7 +89,7 @@ project's own rows.
 |---|---|---|---|---|---|
 | DNL, all 256 codes | within 0.7 LSB | 0.0040 LSB | not finished | 0.0311 LSB | extracted |
 | Endpoint INL | within 1 LSB (stretch 0.5) | 0.0097 LSB | not finished | 0.0342 LSB | extracted |
-| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.418 LSB (17 samples; 1 and 7 not finished, 11 at a false point, 3.68 LSB) | no sample finished (run A) | | extracted |
+| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.418 LSB (17 samples; 1 and 7 not finished, 11 at a false point, 3.68 LSB; run G) | no sample finished (run G) | | extracted |
 | Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.169 % | 0.196 % | 0.146 % | extracted |
 | Midscale carry settling, worse direction | 1 us or less | 0.48 us | 0.62 us | 0.68 us | extracted |
 | Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 71.8 deg | 77.2 deg | 58.3 deg | extracted, run D |
