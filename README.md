@@ -127,10 +127,11 @@ signoff/pending with its figure.
 
 At slow_cold some operating points of the loop and rail benches fail
 plain Newton. In run A ngspice's transient fallback found them, and it
-stopped on false points (SUM 1.5 mV under DUMP at code 128). Both benches,
-and the startup and function benches, now step gmin by a factor of 100,
-which finds every point by gmin stepping alone (run D). The worst margins are unchanged, and linearity at tt agrees
-with and without the option within 0.000002 LSB (doc/failures.rst 2.5).
+stopped on false points (SUM 1.5 mV under DUMP at code 128). The loop,
+rail, startup, function and step benches now step gmin by a factor of 100,
+which finds every point by gmin stepping alone (runs D and G). The worst
+margins are unchanged, and linearity at tt agrees with and without the
+option within 0.000002 LSB (doc/failures.rst 2.5).
 
 An R and C extraction of the ladder alone, run once outside CI, gave INL of
 0.044 LSB at slow_cold and 0.034 LSB at fast_hot, within 0.042 LSB of the
