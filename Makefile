@@ -6,6 +6,8 @@ CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := linearity fullscale supply function
 CROSSING_BENCHES := bias gatebias dumpref ota rail fullscale
+PLOTS   ?=
+RUNS    ?= build/signoff/husmo/spec
 
 .PHONY: all tables decks gds rules typical bench crossings test pytest signoff pending plots area clean
 
@@ -62,8 +64,9 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# PLOTS picks plots and corners (linearity:tt,fast_hot step), RUNS the spec folders
 plots:
-	$(PYTHON) scripts/plots.py
+	$(PYTHON) scripts/plots.py $(PLOTS) --runs $(RUNS) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 area:
 	$(PYTHON) scripts/area.py
