@@ -114,9 +114,12 @@ def finish(figure, axes, title, out):
     axes = np.atleast_1d(axes)
     for axis in axes:
         axis.grid(True, linewidth=0.3)
-    legend = next((axis for axis in axes if axis.get_legend_handles_labels()[0]), None)
-    if legend is not None:
-        legend.legend(fontsize=7)
+    shown = []
+    for axis in axes:
+        labels = axis.get_legend_handles_labels()[1]
+        if labels and labels not in shown:
+            axis.legend(fontsize=7)
+            shown.append(labels)
     axes[0].set_title(title, fontsize=9)
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -212,12 +215,14 @@ def plot_startup(runs, corners, out, run_name=""):
 # ------------------------------------------------------------------------------
 def plot_yield(runs, corners, out, run_name=""):
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    shares = {}
-    for corner in corners:
-        samples = column(table(runs, "model", corner, "model_samples.dat"), "inl_abs_max_lsb")
-        shares[corner] = inl_yield_pct(samples)
-        label = f"{corner}, {samples.size} samples, {shares[corner]:.1f} % within {YIELD_LIMIT_LSB:g} LSB"
-        axis.hist(samples, bins=40, histtype="step", color=COLOURS.get(corner), label=label)
+    samples = {corner: column(table(runs, "model", corner, "model_samples.dat"), "inl_abs_max_lsb")
+               for corner in corners}
+    shares = {corner: inl_yield_pct(values) for corner, values in samples.items()}
+    top = max(YIELD_LIMIT_LSB, *(float(np.max(values)) for values in samples.values()))
+    bins = np.linspace(0, 1.05 * top, 43)
+    for corner, values in samples.items():
+        label = f"{corner}, {values.size} samples, {shares[corner]:.1f} % within {YIELD_LIMIT_LSB:g} LSB"
+        axis.hist(values, bins=bins, histtype="step", color=COLOURS.get(corner), label=label)
     axis.axvline(YIELD_LIMIT_LSB, color="k", linestyle="--", linewidth=0.6)
     axis.set_xlabel("worst endpoint INL of a sample (LSB)")
     axis.set_ylabel("samples")
@@ -246,6 +251,7 @@ def plot_agreement(runs, out, run_name=""):
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
+SINGLE_CORNER = {"agreement"}
 PLOTS = {
     "linearity": plot_linearity,
     "settling":  plot_settling,
@@ -258,12 +264,14 @@ PLOTS = {
 
 def plot_request(text):
     """NAME or NAME:CORNER,CORNER."""
-    name, _, listed = text.partition(":")
+    name, colon, listed = text.partition(":")
     if name not in PLOTS:
         raise argparse.ArgumentTypeError(f"unknown plot {name!r} (known: {' '.join(PLOTS)})")
-    corners = [corner for corner in listed.split(",") if corner] if listed else None
-    if listed and not corners:
+    corners = [corner for corner in listed.split(",") if corner] if colon else None
+    if colon and not corners:
         raise argparse.ArgumentTypeError(f"no corners after {name}:")
+    if corners and name in SINGLE_CORNER:
+        raise argparse.ArgumentTypeError(f"{name} is drawn at tt alone and takes no corners")
     return name, corners
 
 

@@ -163,9 +163,10 @@ def test_missing_corner_stops_the_run(tmp_path, capsys):
     assert not out.exists() or not any(out.iterdir())
 
 
-def test_unknown_plot_is_refused():
+@pytest.mark.parametrize("request_text", ["noise", "agreement:fast_hot", "yield:"])
+def test_bad_request_is_refused(request_text):
     with pytest.raises(SystemExit):
-        plots.main(["noise"])
+        plots.main([request_text, "--runs", str(CASES / "plots_model")])
 
 
 def test_missing_run_folder_fails(tmp_path):
