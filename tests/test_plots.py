@@ -164,9 +164,10 @@ def test_missing_corner_stops_the_run(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("request_text", ["noise", "agreement:fast_hot", "yield:"])
-def test_bad_request_is_refused(request_text):
+def test_bad_request_is_refused(request_text, tmp_path):
     with pytest.raises(SystemExit):
-        plots.main([request_text, "--runs", str(CASES / "plots_model")])
+        plots.main([request_text, "--runs", str(CASES / "plots_model"), "--out", str(tmp_path)])
+    assert not any(tmp_path.iterdir())
 
 
 def test_missing_run_folder_fails(tmp_path):
