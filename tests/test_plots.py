@@ -171,4 +171,4 @@ def test_bad_request_is_refused(request_text, tmp_path):
 
 
 def test_missing_run_folder_fails(tmp_path):
-    assert plots.main(["yield", "--runs", str(tmp_path / "absent")]) == 1
+    assert plots.main(["yield", "--runs", str(tmp_path / "absent"), "--out", str(tmp_path)]) == 1
