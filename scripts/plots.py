@@ -18,15 +18,16 @@ sys.path.insert(0, str(ROOT))
 from husmo import measure  # noqa: E402
 from husmo.post import CODES, LSB, PostError, dc_finals, read_table  # noqa: E402
 
-CORNERS = ("tt", "slow_cold", "fast_hot")
-COLOURS = {"tt": "#1f77b4", "slow_cold": "#2ca02c", "fast_hot": "#d62728"}
+CORNERS         = ("tt", "slow_cold", "fast_hot")
+COLOURS         = {"tt": "#1f77b4", "slow_cold": "#2ca02c", "fast_hot": "#d62728"}
 YIELD_LIMIT_LSB = 1.0
 IREF_FLOOR_MV   = 50
+DPI             = 80
+
 # edges and ramp of the settling, step and startup benches (signoff/husmo.toml)
 SETTLING_EDGES  = (1e-6, 3e-6)
 STEP_EDGES      = (1e-6, 5e-6)
 STARTUP_RAMP_US = 1
-DPI             = 80
 
 
 class PlotError(RuntimeError):
