@@ -424,8 +424,8 @@ edges of 4.2 to 9.1 ns against 20 ns at the lowest VG.
 3 Typical curves
 ================
 
-Every curve below is drawn by ``scripts/plots.py`` from the run folders of
-run G::
+The curves of sections 3.1 to 3.4 are drawn by ``scripts/plots.py`` from the
+run folders of run G::
 
    make plots RUNS=/tmp/ci/build/signoff/husmo/spec RUN_NAME="run G" \
         PLOTS="linearity:tt,fast_hot settling step startup"
