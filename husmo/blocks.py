@@ -153,35 +153,131 @@ def ota_pair_area():
 # ------------------------------------------------------------------------------
 # Stage benches
 # ------------------------------------------------------------------------------
+def subcircuit(text, name):
+    """Ports and instance lines of one subcircuit, continuation lines joined."""
+    match = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b.*?$", text)
+    if not match:
+        raise BlockError(f"{LADDER}: no subcircuit {name}")
+    lines = []
+    for line in match[0].splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    return match[0], lines[0].split()[2:], [line for line in lines[1:-1] if line[0].lower() == "x"]
+
+
+def nodes(line):
+    """The node fields of an instance line: every field between its name and its model."""
+    fields = [field for field in line.split() if "=" not in field]
+    return fields[1:-1]
+
+
+def place(lines, prefix, ports):
+    """Instance lines with their ports mapped to bench nodes and their own nodes prefixed."""
+    placed = []
+    for line in lines:
+        fields = line.split()
+        count = len(nodes(line))
+        mapped = [ports.get(node, f"{prefix}_{node}") for node in fields[1:count + 1]]
+        placed.append(" ".join([f"x{prefix}{fields[0][1:]}", *mapped, *fields[count + 1:]]))
+    return placed
+
+
+class Dummied:
+    """A stage with a dummy ladder, split from its cell into the dummy and the rest.
+
+    The dummy is the group of instances joined by inner nodes whose only
+    switch gates are the stage's own pair, so a unit written out by hand in
+    the cell stays in its group.
+    """
+
+    def __init__(self, name, bottom, sum_gate, dump_gate):
+        _, self.ports, body = subcircuit(LADDER.read_text(), name)
+        self.bottom, self.sum_gate, self.dump_gate = bottom, sum_gate, dump_gate
+        fixed = {bottom, "SUM", "DUMP", "VG", "VSS"}
+
+        # groups joined by inner nodes
+        owner = {}
+
+        def root(node):
+            while owner.setdefault(node, node) != node:
+                node = owner[node]
+            return node
+
+        for line in body:
+            inner = [node for node in nodes(line) if node not in self.ports]
+            if not inner:
+                raise BlockError(f"{LADDER}: {name} instance {line.split()[0]} has no inner node")
+            for node in inner[1:]:
+                owner[root(node)] = root(inner[0])
+        groups = {}
+        for line in body:
+            inner = [node for node in nodes(line) if node not in self.ports]
+            groups.setdefault(root(inner[0]), []).append(line)
+
+        def switches(lines):
+            return {node for line in lines for node in nodes(line) if node in self.ports} - fixed
+
+        dummies = [lines for lines in groups.values() if switches(lines) == {sum_gate, dump_gate}]
+        if len(groups) != 2 or len(dummies) != 1:
+            raise BlockError(f"{LADDER}: {name} does not split into a dummy on {sum_gate} and {dump_gate} and a rest")
+        self.dummy = dummies[0]
+        self.rest = next(lines for lines in groups.values() if lines is not self.dummy)
+
+        # series element: the one instance of the rest on the bottom node
+        chain = [line for line in self.rest if bottom in nodes(line)]
+        if len(chain) != 1:
+            raise BlockError(f"{LADDER}: {name} has {len(chain)} rest instances on {bottom}, expected one")
+        self.series = chain[0]
+        tops = [node for node in nodes(self.series) if node not in self.ports]
+        if len(tops) != 1:
+            raise BlockError(f"{LADDER}: {name} series element {self.series.split()[0]} has no single top node")
+        self.top = tops[0]
+
+    def gate_ports(self, gate_on):
+        """Other bits clear: GS and TS gates off, GD and TD gates at VG."""
+        ports = {}
+        for port in self.ports:
+            if port[:2] in ("GS", "TS"):
+                ports[port] = "0"
+            elif port[:2] in ("GD", "TD"):
+                ports[port] = gate_on
+        ports[self.sum_gate] = gate_on
+        ports[self.dump_gate] = "0"
+        return ports
+
+    def loaded(self, prefix, gate_on):
+        """The whole cell, dummy to SUM and the rest to DUMP, with separate tops."""
+        common = {self.bottom: f"{prefix}_n", "VG": gate_on, "VSS": "0", **self.gate_ports(gate_on)}
+        return (place(self.dummy, prefix, {**common, "SUM": f"{prefix}_sl", "DUMP": f"{prefix}_dl"})
+                + place(self.rest, prefix, {**common, "SUM": f"{prefix}_sr", "DUMP": f"{prefix}_dr"}))
+
+    def forced_leg(self, prefix, gate_on):
+        ports = {self.bottom: f"{prefix}_n", "VG": gate_on, "VSS": "0", "SUM": f"{prefix}_sl",
+                 "DUMP": f"{prefix}_dl", **self.gate_ports(gate_on)}
+        return place(self.dummy, prefix, ports)
+
+    def forced_series(self, prefix, gate_on):
+        ports = {self.bottom: f"{prefix}_n", "VG": gate_on, "VSS": "0"}
+        return place([self.series], prefix, {**ports, self.top: f"{prefix}_t"})
+
+
+def dummied():
+    return {1: Dummied("husmo_ladder", "IREF", "GS7", "GD7"), 2: Dummied("husmo_ladder_upper", "N", "DS", "DD")}
+
+
 def schematic_subcircuits():
     text = LADDER.read_text()
-    found = []
-    for name in SUBCIRCUITS:
-        match = re.search(rf"(?ims)^\.subckt {name}\b.*?^\.ends\b.*?$", text)
-        if not match:
-            raise BlockError(f"{LADDER}: no subcircuit {name}")
-        found.append(match[0])
-    return "\n\n".join(found)
+    return "\n\n".join(subcircuit(text, name)[0] for name in SUBCIRCUITS)
 
 
 def element(stage):
     return "husmo_ladder_quad" if stage <= 3 else "husmo_ladder_unit"
 
 
-def gates(sum_on, gon):
-    """GS5..GS0 GD5..GD0 of a tail whose legs all go one way."""
-    on, off = (gon, "0") if sum_on else ("0", gon)
-    return " ".join([on] * 6 + [off] * 6)
-
-
 def leg_lines(prefix, stage, bottom, sum_top, dump_top, gon):
-    """A stage's leg with its SUM switch on: a dummy on stages 1 and 2, else a fixed element and a switch pair."""
-    if stage == 1:
-        return [f"x{prefix}q {prefix}_d {gon} {bottom} 0 husmo_ladder_quad",
-                f"x{prefix}u {prefix}_d {sum_top} {dump_top} {gon} {gon} 0 {gates(True, gon)} {gon} 0 0 husmo_ladder_upper"]
-    if stage == 2:
-        return [f"x{prefix}q {prefix}_d {gon} {bottom} 0 husmo_ladder_quad",
-                f"x{prefix}u {prefix}_d {sum_top} {dump_top} {gon} {gates(True, gon)} {gon} 0 0 husmo_ladder_tail"]
+    """Leg of stages 3 to 8 with its SUM switch on: a fixed element and a switch pair, as in the tail."""
     kind = element(stage)
     return [f"x{prefix}l {prefix}_m {gon} {bottom} 0 {kind}",
             f"x{prefix}s {sum_top} {gon} {prefix}_m 0 {kind}",
@@ -192,18 +288,21 @@ def stage_deck(run, vg, dump):
     """Every stage twice: loaded by its real neighbours (a), and with its nodes forced (b).
 
     Circuit a sets stage k's input current from below and loads its series
-    element with the rest of the ladder: the real rest on stages 1 and 2, a
-    one-unit stand-in on stages 3 to 7 (from above the rest looks like one
-    unit), the termination leg on stage 8. Every bit but the stage's own is
-    clear. Circuit b holds the same leg and series element at a's node
+    element with the rest of the ladder. Stages 1 and 2 are their cells,
+    husmo_ladder and husmo_ladder_upper, with the whole dummy and the real
+    rest. Stages 3 to 7 end in a one-unit stand-in, because from above the
+    rest of the ladder looks like one unit, and stage 8 ends in the
+    termination leg. Every bit but the stage's own is clear. Circuit b holds the same leg and series element at a's node
     potentials, and one DC sweep over 'step' moves them in turn: 0 none,
     1 and 2 the SUM-side tops by +-TOP_STEP, 3 and 4 the bottom nodes by
     +-NODE_STEP, 5 and 6 the series tops by +-NODE_STEP, 7 the gates by
     GATE_STEP.
     """
+    # Tighter tolerances than the header's for the small perturbations. An
+    # abstol of 1e-15 A stalled the fast_hot sweep, 1e-13 A runs in a second.
     lines = ["Husmo model: one-stage benches", f".include {run.header}", schematic_subcircuits(), "",
              f".param vgl = {vg:.9g}", f".param dmp = {dump:.9g}",
-             ".option reltol=1e-6 abstol=1e-15 vntol=1e-9", "",
+             ".option reltol=1e-6 abstol=1e-13 vntol=1e-9", "",
              "vvg  vg   0 {vgl}", "vdmp dmpn 0 {dmp}", "vstep step 0 0"]
 
     def pick(index):
@@ -212,38 +311,44 @@ def stage_deck(run, vg, dump):
     lines += [f"bpos posn 0 v = {{dmp}} + {TOP_STEP:g}*({pick(1)} - {pick(2)})",
               f"bgate bvg 0 v = {{vgl}} + {GATE_STEP:g}*{pick(7)}", ""]
     names = []
+    cells = dummied()
     for stage in range(1, model.BITS + 1):
         a, b = f"a{stage}", f"b{stage}"
         sink = model.REFERENCE / 2 ** (stage - 1)
+        kind = element(stage)
         lines += [f"* stage {stage}, loaded",
                   f"va{stage}sl dmpn {a}_sl 0", f"va{stage}dl dmpn {a}_dl 0", f"va{stage}dr dmpn {a}_dr 0",
                   f"i{a} {a}_n 0 {sink:.9g}", f"r{a} {a}_n 0 50meg"]
-        if stage in (1, 2, model.BITS):
-            lines.append(f"va{stage}sr dmpn {a}_sr 0")
-        lines += leg_lines(a, stage, f"{a}_n", f"{a}_sl", f"{a}_dl", "vg")
-        kind = element(stage)
-        if stage == 1:
-            lines += [f"x{a}r {a}_t vg {a}_n 0 husmo_ladder_quad",
-                      f"x{a}x {a}_t {a}_sr {a}_dr vg 0 vg {gates(False, 'vg')} 0 vg 0 husmo_ladder_upper"]
-        elif stage == 2:
-            lines += [f"x{a}r {a}_t vg {a}_n 0 husmo_ladder_quad",
-                      f"x{a}x {a}_t {a}_sr {a}_dr vg {gates(False, 'vg')} 0 vg 0 husmo_ladder_tail"]
+        if stage in cells:
+            lines += [f"va{stage}sr dmpn {a}_sr 0", *cells[stage].loaded(a, "vg")]
+            top = f"v({a}_{cells[stage].top})"
         elif stage < model.BITS:
+            lines += leg_lines(a, stage, f"{a}_n", f"{a}_sl", f"{a}_dl", "vg")
             lines += [f"x{a}r {a}_t vg {a}_n 0 {kind}",
                       f"x{a}x {a}_dr vg {a}_t 0 husmo_ladder_unit"]
+            top = f"v({a}_t)"
         else:
-            lines += [f"x{a}tl {a}_mt vg {a}_n 0 husmo_ladder_unit",
+            lines += leg_lines(a, stage, f"{a}_n", f"{a}_sl", f"{a}_dl", "vg")
+            lines += [f"va{stage}sr dmpn {a}_sr 0",
+                      f"x{a}tl {a}_mt vg {a}_n 0 husmo_ladder_unit",
                       f"x{a}ts {a}_sr 0 {a}_mt 0 husmo_ladder_unit",
                       f"x{a}td {a}_dr vg {a}_mt 0 husmo_ladder_unit"]
+            top = "v(dmpn)"
 
         lines += [f"* stage {stage}, forced",
                   f"vb{stage}sl posn {b}_sl 0", f"vb{stage}dl dmpn {b}_dl 0",
                   f"bb{stage}n {b}_n 0 v = v({a}_n) + {NODE_STEP:g}*({pick(3)} - {pick(4)})"]
-        lines += leg_lines(b, stage, f"{b}_n", f"{b}_sl", f"{b}_dl", "bvg")
+        if stage in cells:
+            lines += cells[stage].forced_leg(b, "bvg")
+        else:
+            lines += leg_lines(b, stage, f"{b}_n", f"{b}_sl", f"{b}_dl", "bvg")
         if stage < model.BITS:
-            lines += [f"bb{stage}t {b}_tx 0 v = v({a}_t) + {NODE_STEP:g}*({pick(5)} - {pick(6)})",
-                      f"vb{stage}t {b}_tx {b}_t 0",
-                      f"x{b}r {b}_t bvg {b}_n 0 {kind}"]
+            lines += [f"bb{stage}t {b}_tx 0 v = {top} + {NODE_STEP:g}*({pick(5)} - {pick(6)})",
+                      f"vb{stage}t {b}_tx {b}_t 0"]
+            if stage in cells:
+                lines += cells[stage].forced_series(b, "bvg")
+            else:
+                lines.append(f"x{b}r {b}_t bvg {b}_n 0 {kind}")
             series_b = f"i(vb{stage}t)"
         else:
             lines += [f"vb{stage}sr dmpn {b}_sr 0", f"vb{stage}dr dmpn {b}_dr 0",
@@ -253,7 +358,6 @@ def stage_deck(run, vg, dump):
             series_b = f"i(vb{stage}sr) + i(vb{stage}dr)"
         lines.append("")
 
-        top = f"v({a}_t)" if stage < model.BITS else "v(dmpn)"
         series_a = f"i(va{stage}sr) + i(va{stage}dr)" if stage in (1, 2, model.BITS) else f"i(va{stage}dr)"
         names += [(f"s{stage}_node", f"v({a}_n)"), (f"s{stage}_top", top),
                   (f"s{stage}_leg_sum", f"i(va{stage}sl)"), (f"s{stage}_leg_dump", f"i(va{stage}dl)"),
@@ -271,8 +375,13 @@ def stage_deck(run, vg, dump):
 
 def stages(run, vg, dump):
     folder, _ = run.ngspice("stages", stage_deck(run, vg, dump))
+    return read_stages(folder / "stages.dat")
+
+
+def read_stages(path):
+    """Per-stage parameters from the table of the stage benches."""
     try:
-        table = post.read_table(folder / "stages.dat")
+        table = post.read_table(path)
         step = table.column("step")
         if len(table) != 8 or any(abs(step - range(8)) > 1e-6):
             raise BlockError(f"{table.path}: expected steps 0 to 7")

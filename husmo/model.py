@@ -418,3 +418,16 @@ def worst(currents):
         inl[index] = result.inl_worst()[0]
         dnl[index] = result.dnl_worst()[0]
     return inl, dnl
+
+
+def worst_gap(first, second):
+    """Gap between the worst-code magnitudes of two INL curves."""
+    return abs(measure.worst(first)[1] - measure.worst(second)[1])
+
+
+def code_gap(first, second):
+    """Largest gap at one code between two curves."""
+    first, second = np.asarray(first, dtype=float), np.asarray(second, dtype=float)
+    if first.shape != second.shape:
+        raise ModelError(f"curves of {first.size} and {second.size} codes")
+    return measure.worst(first - second)[1]

@@ -156,13 +156,11 @@ def bench_agreement(run, figures):
     write_table(run.folder / "agreement.dat", ("code", "inl_model", "inl_transistor"),
                 (np.arange(model.CODES), inl_model, inl_transistor))
 
-    worst_model = measure.worst(inl_model)[1]
-    worst_transistor = measure.worst(inl_transistor)[1]
-    figures.add("inl_gap_lsb", abs(worst_model - worst_transistor),
+    figures.add("inl_gap_lsb", model.worst_gap(inl_model, inl_transistor),
                 "worst-code INL, model against the whole circuit with the extracted ladder")
-    figures.add("inl_model_lsb", worst_model, "model, from block runs at this corner")
-    figures.add("inl_transistor_lsb", worst_transistor, "whole circuit, extracted ladder")
-    figures.add("inl_code_gap_lsb", np.max(np.abs(inl_model - inl_transistor)),
+    figures.add("inl_model_lsb", measure.worst(inl_model)[1], "model, from block runs at this corner")
+    figures.add("inl_transistor_lsb", measure.worst(inl_transistor)[1], "whole circuit, extracted ladder")
+    figures.add("inl_code_gap_lsb", model.code_gap(inl_model, inl_transistor),
                 "largest gap at one code, model against the whole circuit")
     stage_figures(figures, parameters)
 
@@ -201,7 +199,7 @@ def bench_offset(run, figures):
     write_table(run.folder / "offset.dat", ("code", "shift_ngspice", "shift_model"),
                 (np.arange(model.CODES), shift_ngspice, shift_model))
 
-    figures.add("inl_shift_gap_lsb", np.max(np.abs(shift_ngspice - shift_model)),
+    figures.add("inl_shift_gap_lsb", model.code_gap(shift_ngspice, shift_model),
                 "largest gap over the codes, extracted ladder in ngspice against the model")
     figures.add("shift_ngspice_lsb", measure.worst(shift_ngspice)[1], "extracted ladder, SUM forced off DUMP")
     figures.add("shift_model_lsb", measure.worst(shift_model)[1], "model, from one-stage benches")
