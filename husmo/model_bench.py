@@ -89,13 +89,15 @@ def transistor_linearity(run):
 
 
 def noise(run):
-    """Output noise current at midscale, integrated over NOISE_BAND, from .noise.
+    """Output noise current at midscale from .noise, in A rms over NOISE_BAND and up to 100 kHz.
 
-    The bench's reference and next-stage resistors are made noiseless, so
-    that the figure is the DAC's own. KLU breaks .noise, so the deck asks for
-    the sparse solver. The noise analysis does not find its operating point
-    after the first one unless the circuit is reset in between, nor while its
-    input source has no AC value.
+    The ladder's thermal noise of de Haan's eq. (7) is part of it, beside the
+    loop's and the bias blocks' own. The bench's reference and next-stage
+    resistors are made noiseless, so that the figure is the DAC's own. KLU
+    breaks .noise, so the deck asks for the sparse solver. The noise
+    analysis does not find its operating point after the first one unless
+    the circuit is reset in between, nor while its input source has no AC
+    value.
     """
     head, body, _ = circuit_lines(run)
     blocks.substitute(body, r"vcode\s", lambda line: f"vcode code 0 {NOISE_CODE}", LINEARITY)
@@ -106,15 +108,26 @@ def noise(run):
     deck = ["Husmo model: output noise current at midscale", *head, ".options sparse", *body,
             "* output current sensed as a voltage, 1 V per A",
             "hsense isense 0 vout 1",
-            ".control", "set num_threads=1", "op", "let iout = -i(vout)", 'echo "result iout $&iout"', "reset",
-            f"noise v(isense) iref dec 10 {low:g} {high:g}", "setplot noise2",
-            "let total = onoise_total", 'echo "result total $&total"', ".endc", ".end"]
-    _, results = run.ngspice("noise", "\n".join(deck) + "\n")
+            ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            "op", "let iout = -i(vout)", 'echo "result iout $&iout"', "reset",
+            f"noise v(isense) iref dec 20 {low:g} {high:g}",
+            "setplot noise1", "wrdata noise_spectrum.dat onoise_spectrum",
+            "setplot noise2", "let total = onoise_total", 'echo "result total $&total"', ".endc", ".end"]
+    folder, results = run.ngspice("noise", "\n".join(deck) + "\n")
     current, total = blocks.need(results, "noise", ("iout", "total"))
     dead = post.off_ideal(current, NOISE_CODE)
     if dead:
         raise blocks.BlockError(f"noise run not at a live point: {dead}")
-    return total
+
+    # the part up to 100 kHz, from the spectrum
+    try:
+        table = post.read_table(folder / "noise_spectrum.dat")
+        frequency, density = table.scale, table.column("onoise_spectrum")
+    except post.PostError as error:
+        raise blocks.BlockError(str(error)) from None
+    inside = frequency <= 1e5 * (1 + 1e-9)
+    power = np.diff(frequency[inside]) * (density[inside][1:] ** 2 + density[inside][:-1] ** 2) / 2
+    return total, math.sqrt(np.sum(power))
 
 
 # ------------------------------------------------------------------------------
@@ -122,7 +135,7 @@ def noise(run):
 # ------------------------------------------------------------------------------
 def bench_model(run, figures):
     parameters = blocks.parameters(run)
-    noise_a = noise(run)
+    noise_total, noise_low = noise(run)
 
     # nominal transfer with the loop offset
     result = measure.endpoint_linearity(model.nominal(parameters))
@@ -143,9 +156,9 @@ def bench_model(run, figures):
     figures.add("inl_sample_median_lsb", np.median(inl), f"{source}, {len(inl)} seeded samples")
     figures.add("vos_sys_uv", parameters.vos_sys * 1e6, "OTA block run, schematic")
     figures.add("ota_sigma_uv", parameters.ota_sigma * 1e6, "input pair area and the kit's PMOS A_VT")
-    figures.add("noise_lsb_rms", noise_a / model.LSB,
-                f"estimate from .noise of the whole circuit at code {NOISE_CODE}, "
-                f"{NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz")
+    where = f"estimate from .noise of the whole circuit at code {NOISE_CODE}"
+    figures.add("noise_lsb_rms", noise_total / model.LSB, f"{where}, {NOISE_BAND[0]:g} Hz to {NOISE_BAND[1]:g} Hz")
+    figures.add("noise_100khz_lsb_rms", noise_low / model.LSB, f"{where}, {NOISE_BAND[0]:g} Hz to 100 kHz")
     stage_figures(figures, parameters)
 
 
