@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := linearity fullscale supply function
 CROSSING_BENCHES := bias gatebias dumpref ota rail fullscale
 
-.PHONY: all tables decks gds rules typical bench crossings test pytest signoff pending plots area clean
+.PHONY: all tables decks gds rules typical bench model crossings test pytest signoff pending plots area clean
 
 all: tables decks
 
@@ -31,6 +31,12 @@ typical: decks
 
 bench: decks
 	signoff sim signoff/husmo.toml $(BENCH) --corner $(CORNER)
+
+# The model's three benches at one corner (agreement runs at tt alone).
+model: gds
+	signoff sim signoff/husmo.toml model --corner $(CORNER) --out build/model/$(CORNER)
+	signoff sim signoff/husmo.toml offset --corner $(CORNER) -j 1 --out build/offset/$(CORNER)
+	@if [ "$(CORNER)" = tt ]; then signoff sim signoff/husmo.toml agreement --corner tt --out build/agreement/tt; fi
 
 # Block benches at every crossing corner, two runs at a time. Not part of
 # `make test`, because the configuration lives outside signoff/.

@@ -16,10 +16,10 @@ from pathlib import Path
 
 from husmo import model, post
 
-ROOT      = Path(__file__).resolve().parent.parent
-LADDER    = ROOT / "cells" / "husmo_ladder.spice"
-OTA       = ROOT / "cells" / "husmo_ota.spice"
-TEMPLATES = ROOT / "benches" / "model"
+ROOT        = Path(__file__).resolve().parent.parent
+LADDER      = ROOT / "cells" / "husmo_ladder.spice"
+OTA         = ROOT / "cells" / "husmo_ota.spice"
+TEMPLATES   = ROOT / "benches" / "model"
 SUBCIRCUITS = ("husmo_ladder_unit", "husmo_ladder_quad", "husmo_ladder_tail", "husmo_ladder_upper")
 
 # stage-bench perturbations
@@ -292,11 +292,12 @@ def stage_deck(run, vg, dump):
     husmo_ladder and husmo_ladder_upper, with the whole dummy and the real
     rest. Stages 3 to 7 end in a one-unit stand-in, because from above the
     rest of the ladder looks like one unit, and stage 8 ends in the
-    termination leg. Every bit but the stage's own is clear. Circuit b holds the same leg and series element at a's node
-    potentials, and one DC sweep over 'step' moves them in turn: 0 none,
-    1 and 2 the SUM-side tops by +-TOP_STEP, 3 and 4 the bottom nodes by
-    +-NODE_STEP, 5 and 6 the series tops by +-NODE_STEP, 7 the gates by
-    GATE_STEP.
+    termination leg. Every bit but the stage's own is clear.
+
+    Circuit b holds the same leg and series element at a's node potentials,
+    and one DC sweep over 'step' moves them in turn: 0 none, 1 and 2 the
+    SUM-side tops by +-TOP_STEP, 3 and 4 the bottom nodes by +-NODE_STEP,
+    5 and 6 the series tops by +-NODE_STEP, 7 the gates by GATE_STEP.
     """
     # Tighter tolerances than the header's for the small perturbations. An
     # abstol of 1e-15 A stalled the fast_hot sweep, 1e-13 A runs in a second.

@@ -159,10 +159,16 @@ def split_transfer(betas, reference=REFERENCE):
 
 
 # ------------------------------------------------------------------------------
-# Offset (section "Offset")
+# Second-order errors and offset (sections "Second order effects", "Offset")
 # ------------------------------------------------------------------------------
 def network(parameters, voff=0.0):
     """Leg currents at every code from the linearised ladder, SUM = DUMP + voff.
+
+    The stage benches carry velocity saturation and every other drain effect
+    in their currents, so the split errors of "Second order effects" come in
+    with leg_i and series_i. Eq. (6) treats the whole ladder as one composite
+    with dump as drain and sum as source; here the same current is built
+    from the stages instead.
 
     Each element is linearised about its own stage bench. A leg whose bit is
     set sees its top raised by voff and moves by a dV_top - c dV_node; a
@@ -334,6 +340,9 @@ def ladder(units, b):
 
 def mismatch_output(parameters, draws, reference=REFERENCE):
     """SUM current at every code of the conductance network, shape (samples, codes).
+
+    Seeded samples take the place of the 3 sigma estimate of eq. (5), which
+    the paper finds slightly pessimistic against its own Monte-Carlo run.
 
     draws holds the VT shift and the relative beta shift of every unit, shape
     (units, 2, samples). A unit's conductance moves by its beta shift less
