@@ -60,6 +60,37 @@ The drivers bench gave no figures, because ``.param`` values in ``meas ...
 at=`` inside ``.control`` are not expanded (as in 1.2). The times are
 literal.
 
+1.8 Datasheet plots from a downward sweep
+----------------------------------------
+The first plot script fed the linearity sweep, which runs from code 255 down,
+to the endpoint measurement in file order, so the LSB came out negative and
+the measurement stopped. It now keeps whole codes only, puts them in code
+order and requires codes 0 to 255 exactly once, as the linearity post step
+does.
+
+1.9 Noise analysis after an operating point
+-------------------------------------------
+The model bench's ``.noise`` run stopped with "Too many iterations without
+convergence". It followed an ``op`` in the same control block, and its input
+source had no AC value. The reference source now has ``ac 1``, a ``reset``
+separates the two analyses, and the run uses the sparse solver, because KLU
+breaks ``.noise``.
+
+1.10 Stage benches at fast_hot
+------------------------------
+With an abstol of 1e-15 A the model's stage benches had used 95 s of CPU at
+fast_hot and were stopped. An abstol of 1e-13 A, still five orders under the
+smallest leg current, brings them to about 1 s, and the tt and slow_cold
+figures did not change.
+
+1.11 Dummy-width fault out of the model's reach
+-----------------------------------------------
+The first stage-2 bench of the model built the dummy ladder from the quad
+and tail subcircuits itself. A unit mistyped inside the ladder's own stage-2
+subcircuit would not have reached the model. Stages 1 and 2 now instantiate
+the ladder's own subcircuits, so the planted dummy-width fault moves the
+stage-2 split by -8704 ppm and the model's DNL to 2.21 LSB.
+
 2 Circuit failures
 ==================
 
