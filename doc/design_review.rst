@@ -100,7 +100,8 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
        ladder with itself.
      - serious
      - The model builds the sensitivity from one-stage benches.
-     - not built yet (model), listed in ``signoff/pending``
+     - ``offset.inl_shift_gap_lsb`` (at most 0.2); the planted model copy
+       with every stage's sensitivity doubled fails it
    * - R10
      - The mismatch and function runs as first planned take hours of CPU.
      - minor
@@ -110,7 +111,8 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
      - Capacitance-only extraction hides a SUM or DUMP bus drop of 0.2 mV.
      - minor
      - Buses of 1 Ohm or less, MC and the OTA tapped at the current centroid.
-     - not built yet (layout), listed in ``signoff/pending``
+     - one R and C extraction of the ladder alone, run outside CI (README
+       section 2, doc/failures.rst 3.2 and 3.4)
    * - R12
      - A 1.5 kOhm rail with 80 pF recovers in 0.12 us before the newly-on
        gates are counted.
@@ -125,8 +127,8 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
      - serious
      - The ladder gets its layout key once drawn, and signoff then simulates
        its extracted netlist in the same decks.
-     - not built yet (layout); the schematic stand-in is listed in
-       ``signoff/pending``
+     - the layout keys of ``signoff/husmo.toml``; every whole-circuit deck
+       simulates the extracted ladder and drivers
    * - S2
      - A 100 mV VG droop during the carry pulls IREF toward zero, and an
        ideal bench sink hides the dropout.
@@ -140,8 +142,8 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
      - serious
      - The DC final value must also lie within 2 % of full scale plus 1 LSB of
        the ideal code current.
-     - ``startup`` and ``settling`` liveness in ``husmo.post``; planted fault
-       not built yet
+     - ``startup`` and ``settling`` liveness in ``husmo.post``; the planted
+       bias core without start-up fails ``startup``
    * - R13
      - The loop deck combined its two injections as (Tv Ti - 1)/(Ti + 1),
        which is the OTA's unloaded gain. The true margin at code 128 was
