@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := linearity fullscale supply function
 CROSSING_BENCHES := bias gatebias dumpref ota rail fullscale
 
-.PHONY: all tables decks gds rules typical bench crossings test pytest signoff pending plots area clean
+.PHONY: all tables decks gds rules typical bench crossings logic reset flow test pytest signoff pending plots area clean
 
 all: tables decks
 
@@ -18,6 +18,7 @@ tables:
 	$(PYTHON) -m husmo.gmid make
 
 decks:
+	$(PYTHON) scripts/reg_netlist.py
 	$(PYTHON) scripts/function_deck.py
 
 gds:
@@ -31,6 +32,13 @@ typical: decks
 
 bench: decks
 	signoff sim signoff/husmo.toml $(BENCH) --corner $(CORNER)
+
+# Code register: Icarus bench, reset test and the stock flow, into build/
+logic reset:
+	$(PYTHON) -m husmo.logic $@ --dir build/$@
+
+flow:
+	bash flow/run_flow.sh
 
 # Block benches at every crossing corner, two runs at a time. Not part of
 # `make test`, because the configuration lives outside signoff/.
@@ -56,6 +64,7 @@ rules: gds
 
 signoff: decks gds
 	@git diff --quiet -- benches/function.sp || { echo "benches/function.sp differs from scripts/function_deck.py"; exit 1; }
+	@git diff --quiet -- cells/husmo_reg.spice || { echo "cells/husmo_reg.spice differs from scripts/reg_netlist.py"; exit 1; }
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:

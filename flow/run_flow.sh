@@ -20,4 +20,6 @@ if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" HUSMO_ROOT="$root
     exit 1
 fi
 
-python3 -m husmo.flow "$work/orfs" --design husmo_reg
+where=ihp-sg13g2/husmo_reg/base
+python3 -m husmo.flow --slack "$work/orfs/reports/$where/husmo_slack.rpt" \
+    --route "$work/orfs/logs/$where/5_2_route.json"

@@ -38,7 +38,7 @@ def read_slack(path):
 
     slack = {}
     for number, line in enumerate(text.splitlines(), 1):
-        if not line.strip():
+        if not line.strip() or line.startswith("#"):
             continue
         words = line.split()
         if len(words) != 3 or words[0] not in CHECKS or words[1] not in CORNERS:
@@ -96,17 +96,13 @@ def figures(slack, violations):
 # ------------------------------------------------------------------------------
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m husmo.flow", description="register flow figures")
-    parser.add_argument("work", type=Path, help="the flow's WORK_HOME")
-    parser.add_argument("--design", default="husmo_reg")
-    parser.add_argument("--platform", default="ihp-sg13g2")
-    parser.add_argument("--variant", default="base")
+    parser.add_argument("--slack", type=Path, required=True, help="husmo_slack.rpt of flow/slack.tcl")
+    parser.add_argument("--route", type=Path, required=True, help="the detailed router's metrics (5_2_route.json)")
     args = parser.parse_args(argv)
 
-    where = Path(args.platform, args.design, args.variant)
     try:
-        slack = read_slack(args.work / "reports" / where / "husmo_slack.rpt")
-        violations = read_route_violations(args.work / "logs" / where / "5_2_route.json")
-        lines = figures(slack, violations)
+        slack = read_slack(args.slack)
+        lines = figures(slack, read_route_violations(args.route))
     except FlowError as error:
         print(f"husmo.flow: error: {error}", file=sys.stderr)
         return 1

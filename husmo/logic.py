@@ -74,12 +74,12 @@ def run(command, folder):
     return result.stdout
 
 
-def gate_sources(folder):
+def gate_sources(folder, rtl):
     root = os.environ.get("PDK_ROOT")
     if not root or not Path(root, CELLS_VERILOG).is_dir():
         raise LogicError("PDK_ROOT must hold the sg13g2 standard-cell Verilog")
     netlist = folder / "husmo_reg_gate.v"
-    run([sys.executable, str(ROOT / "scripts" / "reg_netlist.py"), "--rtl", str(RTL),
+    run([sys.executable, str(ROOT / "scripts" / "reg_netlist.py"), "--rtl", str(rtl),
          "--spice", str(folder / "husmo_reg.spice"), "--verilog", str(netlist)], folder)
     cells = Path(root, CELLS_VERILOG)
     return [netlist, cells / "sg13g2_stdcell.v", cells / "sg13g2_udp.v"]
@@ -101,6 +101,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m husmo.logic", description="Icarus runs of husmo_reg")
     parser.add_argument("bench", choices=sorted(TESTS))
     parser.add_argument("--dir", type=Path, help="run folder (default: $SIGNOFF_DIR)")
+    parser.add_argument("--rtl", type=Path, default=RTL, help="register source (default: rtl/husmo_reg.sv)")
     args = parser.parse_args(argv)
 
     try:
@@ -109,8 +110,9 @@ def main(argv=None):
             raise LogicError("no run folder: set SIGNOFF_DIR or give --dir")
         folder = Path(folder).resolve()
         folder.mkdir(parents=True, exist_ok=True)
-        runs = [simulate(args.bench, "rtl", [RTL], folder),
-                simulate(args.bench, "gate", gate_sources(folder), folder)]
+        rtl = args.rtl.resolve()
+        runs = [simulate(args.bench, "rtl", [rtl], folder),
+                simulate(args.bench, "gate", gate_sources(folder, rtl), folder)]
         figures = combine(args.bench, runs)
     except (LogicError, OSError) as error:
         print(f"husmo.logic {args.bench}: error: {error}", file=sys.stderr)

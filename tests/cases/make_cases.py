@@ -8,6 +8,7 @@ here. Each signal has a known answer, which test_post.py states next to the
 case that it checks.
 """
 
+import json
 import math
 import shutil
 from pathlib import Path
@@ -441,6 +442,40 @@ def rail_cases(root):
 
 
 # ------------------------------------------------------------------------------
+# Register flow reports
+# ------------------------------------------------------------------------------
+# (check, corner, slack in ns) in the order of the report
+FLOW_SLOW_WORST = (("setup", "slow", 1.25), ("hold", "slow", 0.40), ("setup", "fast", 3.5), ("hold", "fast", 0.12))
+FLOW_FAST_WORST = (("hold", "fast", 0.40), ("setup", "fast", -0.30), ("hold", "slow", 0.12), ("setup", "slow", 3.5))
+
+
+def flow(folder, rows, route=0, route_text=None):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = [STAMP] + [f"{check:<6} {corner:<5} {slack}" for check, corner, slack in rows]
+    (folder / "husmo_slack.rpt").write_text("\n".join(lines) + "\n")
+    if route_text is None:
+        metrics = {"comment": STAMP[2:], "detailedroute__route__drc_errors__iter:0": 7}
+        if route is not None:
+            metrics["detailedroute__route__drc_errors"] = route
+        route_text = json.dumps(metrics, indent=2) + "\n"
+    (folder / "5_2_route.json").write_text(route_text)
+
+
+def flow_cases(root):
+    flow(root / "flow_slow_worst", FLOW_SLOW_WORST)
+    flow(root / "flow_fast_worst", FLOW_FAST_WORST, route=3)
+    flow(root / "flow_no_hold_fast", FLOW_SLOW_WORST[:3])
+    flow(root / "flow_twice", FLOW_SLOW_WORST + FLOW_SLOW_WORST[:1])
+    flow(root / "flow_unconstrained", FLOW_SLOW_WORST[:3] + (("hold", "fast", "1e+30"),))
+    flow(root / "flow_nan", FLOW_SLOW_WORST[:3] + (("hold", "fast", "nan"),))
+    flow(root / "flow_text", FLOW_SLOW_WORST[:3] + (("hold", "fast", "0.12ns"),))
+    flow(root / "flow_other_corner", FLOW_SLOW_WORST[:3] + (("hold", "typ", 0.12),))
+    flow(root / "flow_route_missing", FLOW_SLOW_WORST, route=None)
+    flow(root / "flow_route_fraction", FLOW_SLOW_WORST, route=0.5)
+    flow(root / "flow_route_garbled", FLOW_SLOW_WORST, route_text=f'{{"comment": "{STAMP[2:]}",\n "detailedroute__route__drc_errors": \n')
+
+
+# ------------------------------------------------------------------------------
 # Broken inputs
 # ------------------------------------------------------------------------------
 BROKEN = {
@@ -472,7 +507,7 @@ def broken_cases(root):
 # Main
 # ------------------------------------------------------------------------------
 BUILDERS = (linearity_cases, fullscale_cases, settling_cases, supply_cases, startup_cases,
-            function_cases, loop_cases, rail_cases, step_cases, broken_cases)
+            function_cases, loop_cases, rail_cases, step_cases, flow_cases, broken_cases)
 
 
 def build(root):
@@ -484,7 +519,8 @@ def build(root):
 def clean(root):
     for folder in Path(root).iterdir():
         if folder.is_dir() and folder.name.split("_")[0] in {
-            "linearity", "fullscale", "settling", "supply", "startup", "function", "loop", "rail", "step", "broken",
+            "linearity", "fullscale", "settling", "supply", "startup", "function", "loop", "rail", "step", "flow",
+            "broken",
         }:
             shutil.rmtree(folder)
 
