@@ -17,8 +17,8 @@ EDGE = 1e-9
 # register timing: reset at the operating point, code 0 loaded after it
 RESET_END = 0.1e-6
 FIRST_LOAD = 0.2e-6
-SETUP = 20e-9
-CLOCK_HIGH = 10e-9
+SETUP = 3e-9
+CLOCK_HIGH = 3e-9
 
 HEAD = """Husmo function: 40 codes through the code register in transient
 * ==============================================================================
@@ -35,11 +35,14 @@ HEAD = """Husmo function: 40 codes through the code register in transient
 
 .param vout_bias = {vdd/2 + 0.1}
 .param rsource   = 1k
+.param cwire     = 10f
 
 * supply
 vdd vdd 0 {vdd}
 
-* Register inputs through their source resistance. Each code is set up and
+* Register inputs through their source resistance and 10 fF of wiring. An
+* input with only its gate capacitance stopped the run at a LOAD edge with
+* "timestep too small". Each code is set up and
 * LOAD raised 20 ns ahead of a single CLK pulse, whose rising edge starts the
 * code's window in the post step. Code 0 is loaded at 0.2 us, after the reset.
 """
@@ -78,12 +81,12 @@ def load_time(index):
 
 
 def pwl(name, node, points):
-    """A PWL source through the source resistance, four points a line."""
+    """A PWL source through the source resistance onto a wired input."""
     lines = [f"v{name} {node}s 0 pwl("]
     for start in range(0, len(points), 4):
         lines.append("+ " + "  ".join(points[start:start + 4]))
     lines[-1] += ")"
-    return "\n".join(lines) + f"\nr{name} {node}s {node} {{rsource}}\n"
+    return "\n".join(lines) + f"\nr{name} {node}s {node} {{rsource}}\nc{name} {node} 0 {{cwire}}\n"
 
 
 def edge(time, before, after):
@@ -115,7 +118,7 @@ def pulses(lead, width):
 def sources():
     reset = ["0 0"] + edge(RESET_END, "0", "{vdd}")
     return ("".join(code_source(bit) for bit in range(7, -1, -1))
-            + pwl("load", "load", pulses(SETUP, SETUP))
+            + pwl("load", "load", pulses(SETUP, CLOCK_HIGH))
             + pwl("clk", "clk", pulses(0, CLOCK_HIGH))
             + pwl("rst", "rst_n", reset))
 
