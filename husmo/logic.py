@@ -2,8 +2,8 @@
 # logic.py                    Icarus runs of the code register
 # ==============================================================================
 """Runs the register's testbench and reset test in Icarus, on the RTL and on
-the gate-level netlist that scripts/reg_netlist.py synthesises, and prints
-their sum as the figures of the logic and reset benches.
+the gate-level netlist that scripts/reg_netlist.py synthesises. Failures and
+unknown outputs of both runs add up, and cycles are those of the shorter run.
 
 A compile error, a run that stops early or a figure that is missing or
 printed twice ends with a non-zero exit and no figures on stdout.

@@ -66,7 +66,7 @@ module husmo_reg_tb;
         rst_n = 1'b1;
 
         repeat (CYCLES) begin
-            // inputs move on the falling edge
+            // new inputs in the low phase
             #(PERIOD * 0.2);
             code = $urandom;
             load = $urandom_range(1, 0);
