@@ -18,7 +18,7 @@ EDGE = 1e-9
 RESET_END = 0.1e-6
 FIRST_LOAD = 0.2e-6
 SETUP = 3e-9
-CLOCK_HIGH = 1e-9
+CLOCK_HIGH = 3e-9
 
 HEAD = """Husmo function: 40 codes through the code register in transient
 * ==============================================================================
@@ -43,10 +43,10 @@ vdd vdd 0 {vdd}
 * Register inputs through their source resistance and 10 fF of wiring. An
 * input with only its gate capacitance stopped the run at a LOAD edge with
 * "timestep too small". Each code is set up and LOAD raised 3 ns ahead of a
-* single 1 ns CLK pulse, whose rising edge starts the code's window in the
-* post step. The edges are kept close together because every separate edge
-* costs ngspice a burst of short time steps. Code 0 is loaded at 0.2 us,
-* after the reset.
+* single CLK pulse, whose rising edge starts the code's window in the post
+* step, and LOAD falls with CLK 3 ns later. The edges are kept close together
+* because every separate edge costs ngspice a burst of short time steps.
+* Code 0 is loaded at 0.2 us, after the reset.
 """
 
 TAIL = """
@@ -108,21 +108,20 @@ def code_source(bit):
     return pwl(f"code{bit}", f"code{bit}", points)
 
 
-def pulses(lead):
-    """One pulse for each load, rising lead ahead of the load time and
-    falling with the end of the CLK pulse."""
+def pulses(lead, width):
+    """One pulse for each load, from lead before the load time to width after."""
     points = ["0 0"]
     for index in range(len(CODES)):
         time = load_time(index)
-        points += edge(time - lead, "0", "{vdd}") + edge(time + EDGE + CLOCK_HIGH, "{vdd}", "0")
+        points += edge(time - lead, "0", "{vdd}") + edge(time + width, "{vdd}", "0")
     return points
 
 
 def sources():
     reset = ["0 0"] + edge(RESET_END, "0", "{vdd}")
     return ("".join(code_source(bit) for bit in range(7, -1, -1))
-            + pwl("load", "load", pulses(SETUP))
-            + pwl("clk", "clk", pulses(0))
+            + pwl("load", "load", pulses(SETUP, CLOCK_HIGH))
+            + pwl("clk", "clk", pulses(0, CLOCK_HIGH))
             + pwl("rst", "rst_n", reset))
 
 
