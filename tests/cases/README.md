@@ -1,6 +1,6 @@
 # Test cases
 
-The folders here are run folders for `python3 -m husmo.post`, each holding the files that one bench deck writes with `wrdata`. The tests in tests/test_post.py give each folder to the command with `--dir` and check its figures against the known answer of the signal.
+The folders here are run folders for `python3 -m husmo.post` (the flow_ folders are for `python3 -m husmo.flow`), each holding the files that one bench deck writes with `wrdata`. The tests in tests/test_post.py give each folder to the command with `--dir` and check its figures against the known answer of the signal.
 
 ## 1 Generated cases
 
@@ -9,6 +9,7 @@ Every folder but one is written by make_cases.py, whose first line in each data 
 | Prefix | Content |
 |---|---|
 | linearity_, fullscale_, settling_, supply_, startup_, function_, loop_, rail_, step_ | signals with a known answer, a worst value placed first and last, and dead circuits |
+| flow_ | the register flow's slack report and route metrics, with the worst slack at either corner, and reports that are incomplete, repeated or unreadable |
 | broken_ | a good folder cut to six rows, with one file missing, empty, without rows, or holding text, nan or a short row |
 
 After a change to make_cases.py, it is run again from the project root (`python3 tests/cases/make_cases.py`). A test fails while the committed folders differ from what the script writes.
