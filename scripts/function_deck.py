@@ -40,13 +40,16 @@ HEAD = """Husmo function: 40 codes through the code register in transient
 * supply
 vdd vdd 0 {vdd}
 
-* Register inputs through their source resistance and 10 fF of wiring. An
-* input with only its gate capacitance stopped the run at a LOAD edge with
-* "timestep too small". Each code is set up and LOAD raised 3 ns ahead of a
-* single CLK pulse, whose rising edge starts the code's window in the post
-* step, and LOAD falls with CLK 3 ns later. The edges are kept close together
-* because every separate edge costs ngspice a burst of short time steps.
-* Code 0 is loaded at 0.2 us, after the reset.
+* Register inputs through their source resistance and 10 fF of wiring. Each
+* code is set up and LOAD raised 3 ns ahead of a single CLK pulse, whose
+* rising edge starts the code's window in the post step, and LOAD falls with
+* CLK 3 ns later. The edges are kept close together because every separate
+* edge costs ngspice a burst of short time steps. Code 0 is loaded at 0.2 us,
+* after the reset.
+*
+* The run is sensitive to these edges. Without the wiring, and with a 1 ns
+* CLK pulse, it stopped at a register edge with "timestep too small" (at tt,
+* 13.0 us and 39.0 us). Rerun every corner after a change here.
 """
 
 TAIL = """
