@@ -9,7 +9,7 @@ CROSSING_BENCHES := bias gatebias dumpref ota rail fullscale
 PLOTS   ?=
 RUNS    ?= build/signoff/husmo/spec
 
-.PHONY: all tables decks gds rules typical bench model crossings test pytest signoff pending plots area clean
+.PHONY: all tables decks gds rules typical bench model logic reset flow crossings test pytest signoff pending plots area clean
 
 all: tables decks
 
@@ -20,6 +20,7 @@ tables:
 	$(PYTHON) -m husmo.gmid make
 
 decks:
+	$(PYTHON) scripts/reg_netlist.py
 	$(PYTHON) scripts/function_deck.py
 
 gds:
@@ -39,6 +40,13 @@ model: gds
 	signoff sim signoff/husmo.toml model --corner $(CORNER) --out build/model/$(CORNER)
 	signoff sim signoff/husmo.toml offset --corner $(CORNER) -j 1 --out build/offset/$(CORNER)
 	@if [ "$(CORNER)" = tt ]; then signoff sim signoff/husmo.toml agreement --corner tt --out build/agreement/tt; fi
+
+# Code register: Icarus bench, reset test and the stock flow, into build/
+logic reset:
+	$(PYTHON) -m husmo.logic $@ --dir build/$@
+
+flow:
+	bash flow/run_flow.sh
 
 # Block benches at every crossing corner, two runs at a time. Not part of
 # `make test`, because the configuration lives outside signoff/.
@@ -64,6 +72,7 @@ rules: gds
 
 signoff: decks gds
 	@git diff --quiet -- benches/function.sp || { echo "benches/function.sp differs from scripts/function_deck.py"; exit 1; }
+	@git diff --quiet -- cells/husmo_reg.spice || { echo "cells/husmo_reg.spice differs from scripts/reg_netlist.py"; exit 1; }
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
