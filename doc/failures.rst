@@ -571,3 +571,57 @@ The R and C extraction holds resistors up to 1e12 Ohm, and with it the
 whole-circuit sweep at fast_hot fell back to a transient operating point
 twice and reported 186 LSB, a false point. The R and C check was made on the
 ladder bench alone.
+
+4 Register and flow failures
+============================
+
+4.1 Register inputs with gate capacitance only
+----------------------------------------------
+With the register's kit cells in the function bench and nothing but gate
+capacitance on their inputs, the tt transient stopped at a LOAD edge
+(13.02 us, "timestep too small"). Each register input now carries 10 fF of
+wiring, as a routed input would.
+
+4.2 CLK pulse of 1 ns
+---------------------
+With a 1 ns CLK pulse the tt run stopped at 38.9973 us, where CODE7 and LOAD
+rise together into an a21oi cell. Newton failed down to 6e-20 s steps, the
+failure repeated exactly, and an itl4 of 40 did not help, which points at
+the cell's device model rather than too few iterations. The bench uses a
+3 ns pulse, which runs at the three corners. The cause is not found, so the
+deck says that every corner must be rerun after any change to its edges.
+
+4.3 Function bench CPU through the kit cells
+--------------------------------------------
+The register adds 352 MOSFETs to the whole circuit and about 120 time points
+to every load, and the function bench went from 77 to 95 s of CPU to about
+300 s at each corner. Putting each load's edges within about 6 ns saved
+about 10 % of the time points. The rest is the device count.
+
+4.4 Function figure at fast_hot
+-------------------------------
+The register resets to code 128, so code 0 is now loaded at 0.2 us from code
+128 instead of starting from a DC point. At fast_hot the output has not
+fully settled at code 0 by 3 us, which slows the step to code 255 that
+follows, and the worst settled error rose from 4.65 to 5.73 LSB against
+6.1 LSB. Every other code agrees with the earlier deck within 0.01 LSB. The
+first hold was kept at 3 us, since a longer one would change what the bench
+measures.
+
+4.5 Stock power grid on a small core
+------------------------------------
+At 30 % utilisation the register's core was 43.7 um wide, and the stock
+power grid failed (PDN-0185) because its TopMetal straps did not fit. The
+die is now 100 um x 100 um with a 65 um core.
+
+4.6 Yosys check on the mapped netlist
+-------------------------------------
+``check -assert`` reported B as undriven, because Yosys did not know the kit
+cells. The netlist generator now reads the kit's Liberty with
+``read_liberty -lib`` first.
+
+4.7 Reset at time zero in the gate-level run
+--------------------------------------------
+The gate-level run saw no reset edge at time zero, so the reference model's
+expected value stayed unknown. RST_N now starts high and is asserted at
+1 ns.
