@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TYPICAL := linearity fullscale supply function
+TYPICAL := linearity fullscale supply function model logic
 CROSSING_BENCHES := bias gatebias dumpref ota rail fullscale
 PLOTS   ?=
 RUNS    ?= build/signoff/husmo/spec
@@ -29,7 +29,7 @@ gds:
 # ------------------------------------------------------------------------------
 # Design runs
 # ------------------------------------------------------------------------------
-typical: decks
+typical: decks gds
 	@for bench in $(TYPICAL); do signoff sim signoff/husmo.toml $$bench --corner tt || exit 1; done
 
 bench: decks

@@ -14,6 +14,11 @@ at the same potentials, so the velocity-saturation error of their split
 cancels (de Haan et al., "Analysis of a current mode MOST-only D-A converter",
 section "Second order effects").
 
+A code register in SystemVerilog (husmo_reg) holds the code for the DAC, and
+a Python model of the ladder's errors and noise, built from one-stage block
+runs at each corner, gives the linearity of 1000 mismatch samples. The
+datasheet is doc/datasheet.rst.
+
 ## 1 Block diagram
 
 Current flows from OUT and from the dump node down through the ladder into
@@ -35,7 +40,8 @@ potential through the output cascode MC.
                  │   switch gates GS[7:0] GD[7:0] ◄── husmo_drivers ◄──┘
                IREF                                    ▲
                  │                                   B[7:0]
-          20 uA reference sink
+          20 uA reference sink                         │
+                              CLK RST_N LOAD CODE ──► husmo_reg
 ```
 
 The blocks and their areas are listed below. The drawn cells give the size of
@@ -47,11 +53,12 @@ MOS doubled for wiring and wells, capacitors as drawn).
 | husmo_ladder | cells/husmo_ladder.spice | 8-stage M-2M ladder, dummy ladders on stages 1 and 2, 2 x 2 composites on stages 1 to 3 | 34,580 drawn (113.1 x 305.8 um) |
 | husmo_drivers | cells/husmo_drivers.spice | bit drivers, pull-ups on the VG rail | 4,474 drawn (105.3 x 42.5 um) |
 | husmo_gatebias | cells/husmo_gatebias.spice | unit replica that sets VG, VG rail with 67 pF | 47,176 estimated |
-| husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT, start-up charger on the follower gate | 7,560 estimated |
+| husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT, start-up charger on the follower gate | 7,567 estimated |
 | husmo_ota | cells/husmo_ota.spice | folded-cascode OTA with common-source output stage and code-0 keep-alive sink | 38,775 estimated |
 | husmo_cascode | cells/husmo_cascode.spice | output cascode MC with its feed-forward capacitor | 1,326 estimated |
 | husmo_bias | cells/husmo_bias.spice | specific-current bias reference with start-up | 5,386 estimated |
-| husmo | cells/husmo.spice | top level | about 139,277 before the top-level wiring |
+| husmo | cells/husmo.spice | top level | about 139,284 before the top-level wiring |
+| husmo_reg | rtl/husmo_reg.sv | 8-bit code register, load strobe, asynchronous reset to 8'h80 | @REGAREA@ |
 
 The MIM capacitors of the VG rail (67 pF) and the dump follower's gate
 (8.4 pF) take about 51,000 um2, more than the drawn ladder. No row asks for
@@ -142,8 +149,8 @@ circuit ran into false operating points and gave no figure
 ## 3 Use
 
 Two commands serve a fresh machine with the kit under PDK_ROOT. The first
-runs the DAC at the typical corner and prints its figures, the second runs
-every test and the sign-off.
+runs the DAC, its model and the register's testbench at the typical corner
+and prints their figures, the second runs every test and the sign-off.
 
 ```
 make typical
@@ -155,7 +162,10 @@ and drivers (`make gds`, into build/gds/), measures LU.b and the wide-metal
 spacing rules on them (`make rules`), then runs `signoff run` on each
 configuration in signoff/ and prints signoff/pending.
 `make bench BENCH=settling CORNER=slow_cold` runs one bench at one corner,
-`make crossings` runs each block's shortest bench at the crossing corners
+`make model CORNER=tt` runs the model's three benches at one corner,
+`make logic`, `make reset` and `make flow` run the register's testbench,
+reset test and stock flow into build/, `make plots` draws the datasheet's
+curves from the run folders of the last sign-off, `make crossings` runs each block's shortest bench at the crossing corners
 (doc/crossings.rst), `make area` prints the area estimates, and
 `make tables` writes the gm/ID tables that the sizing comments cite
 (build/gmid/).
@@ -166,8 +176,10 @@ loop stays closed, and adds 0.40 LSB at tt, 0.47 LSB at slow_cold and 0.45 LSB a
 do not see it. The output node may sit anywhere from 0.5 V to VDD - 0.1 V.
 
 The project needs these tools on the machine: ngspice with the kit's OSDI
-models, the IHP SG13G2 kit under PDK_ROOT, KLayout, Magic and netgen, Python
-3.11 with the packages of requirements.txt, and `signoff`, the sign-off
+models, the IHP SG13G2 kit under PDK_ROOT, KLayout, Magic and netgen, Icarus
+Verilog, Yosys, OpenROAD with the OpenROAD flow scripts at FLOW_HOME (default
+/opt/orfs/flow), Python 3.11 with the packages of requirements.txt, and
+`signoff`, the sign-off
 command, which judges every figure against the locked limits of
 signoff/husmo.limits.toml. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is listed in
@@ -177,11 +189,13 @@ signoff/pending, which CI prints.
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block |
-| benches/ | ngspice benches (benches/function.sp is written by scripts/function_deck.py) |
-| husmo/ | corner headers, gm/ID tables, measurement code (measure.py, post.py) |
-| scripts/ | layout of the ladder and drivers (layout.py), its rule checks (rules.py) and picture (layout_png.py), area estimate, datasheet plots |
+| cells/ | one hand-written SPICE subcircuit per analog block, and the register's kit-cell netlist (cells/husmo_reg.spice, written by scripts/reg_netlist.py) |
+| rtl/ | the code register in SystemVerilog |
+| benches/ | ngspice benches (benches/function.sp is written by scripts/function_deck.py), the model's block decks (benches/model/), the register's Icarus testbench and reset test (benches/logic/) |
+| flow/ | the register's stock OpenROAD flow: script, configuration, constraints |
+| husmo/ | corner headers, gm/ID tables, measurement code (measure.py, post.py), the model (model.py) with its block runs and benches (blocks.py, model_bench.py), the register's benches (logic.py) and flow reports (flow.py) |
+| scripts/ | layout of the ladder and drivers (layout.py), its rule checks (rules.py) and picture (layout_png.py), area estimate, datasheet plots (plots.py), register netlist (reg_netlist.py) |
 | signoff/ | sign-off configurations (whole circuit, drawn ladder, drawn drivers), the locked limits, the pending list |
 | crossings/ | configuration of the crossing corners, run outside CI |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review record, design failures, crossing corners, layout picture |
+| doc/ | datasheet and its plots, design review record, design failures, crossing corners, layout picture |
