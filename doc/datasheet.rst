@@ -66,9 +66,10 @@ The DAC core husmo has the following ports.
      - input
      - code at VDD levels, B7 is the most significant bit
 
-The code register husmo_reg drives B[7:0]. It is written in SystemVerilog
-for the kit's standard cells and is not yet part of the sign-off runs. Its
-ports are listed below.
+The code register husmo_reg drives B[7:0]. It is written in SystemVerilog,
+goes through the kit's stock OpenROAD flow, and its synthesised netlist of
+the kit's standard cells drives the DAC in the whole-circuit function bench.
+Its ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -124,10 +125,14 @@ sweep at each corner.
      - 125 C
      - bcs
 
-The figures come from run G, which is ``bash .ci/run`` on a clean clone of
-commit a3c7802 with an empty HOME (SIGNOFF OPEN for the whole circuit,
-SIGNOFF PASS for the drawn ladder and drivers). Its run folders hold every
-waveform behind the tables and plots. The whole-circuit benches simulate the
+The figures come from run H, which is ``bash .ci/run`` on a clean clone of
+commit 101d133 with an empty HOME, 2026-12-25 (25 minutes, SIGNOFF OPEN for
+the whole circuit, SIGNOFF PASS for the drawn ladder and drivers). Its run
+folders hold every waveform behind the tables and plots. Every figure that
+it shares with run G, the clean-clone run of commit a3c7802 before the
+register and the model were added, is the same to the printed digit, except
+those of the function bench, which now loads its codes through the
+register. The whole-circuit benches simulate the
 capacitance-only extraction of the drawn ladder and drivers with every other
 block from its schematic, marked "extracted core" below. The block benches
 simulate schematics. In the tables, Min and Max are the least and greatest
@@ -156,130 +161,130 @@ The specification's rows and their locked limits are given below.
      - 0.0040 LSB (tt)
      - 0.0040 LSB
      - not reached (a), 0.0311 LSB at fast_hot
-     - run G, extracted core
+     - run H, extracted core
    * - Endpoint INL, all 256 codes
      - 1 LSB
      - 0.0097 LSB (tt)
      - 0.0097 LSB
      - not reached (a), 0.0342 LSB at fast_hot
-     - run G, extracted core
+     - run H, extracted core
    * - Endpoint INL, stretch goal
      - 0.5 LSB
      - as above
      - as above
      - not reached (a)
-     - run G, extracted core
+     - run H, extracted core
    * - Endpoint INL, each of 20 mismatch samples at tt and slow_cold
      - 1 LSB
      - 0.139 LSB (tt)
      - not reached (b), 0.418 LSB in 17 samples
      - not reached (b)
-     - run G, extracted core
+     - run H, extracted core
    * - Full-scale error against 255/256 of the reference, over supply,
        temperature and OUT
      - 2 %
      - 0.110 %
      - 0.169 %
      - 0.196 % (slow_cold)
-     - run G, extracted core
+     - run H, extracted core
    * - Midscale carry settling to 0.5 LSB, worse direction
      - 1 us
      - 0.48 us (tt)
      - 0.48 us
      - 0.68 us (fast_hot)
-     - run G, extracted core
+     - run H, extracted core
    * - Loop phase margin, worst of 11 codes
      - 55 deg min.
      - 58.3 deg (fast_hot)
      - 71.8 deg
      - 77.2 deg (slow_cold)
-     - run G, extracted core
+     - run H, extracted core
    * - VG rail phase margin, worst of codes 0, 128, 255
      - 55 deg min.
      - 60.1 deg (fast_hot)
      - 64.0 deg
      - 67.4 deg (slow_cold)
-     - run G, extracted core
+     - run H, extracted core
    * - Supply current, worst of codes 0, 128, 255, tt only
      - 80 uA
      -
      - 46.9 uA (code 0)
      -
-     - run G, extracted core
+     - run H, extracted core
    * - Start-up to 0.5 LSB after 1 us and 1 ms ramps
      - 50 us
      - 0 us (1 ms ramps)
      - 8.1 us
      - 37.7 us (fast_hot, 1 us)
-     - run G, extracted core
+     - run H, extracted core
    * - Whole circuit, 40 codes every 2 us, worst settled error, tt only
      - 6.1 LSB
      -
-     - 2.45 LSB
+     - 2.75 LSB
      -
-     - run G, extracted core
+     - run H, extracted core
    * - Whole circuit, as above, every corner
      - 6.1 LSB
-     - 1.49 LSB (slow_cold)
-     - 2.45 LSB
-     - 4.65 LSB (fast_hot)
-     - run G, extracted core
+     - 1.60 LSB (slow_cold)
+     - 2.75 LSB
+     - 5.72 LSB (fast_hot)
+     - run H, extracted core
    * - Worst-code INL, model against transistors, tt only
      - 0.2 LSB
-     - pending
-     - pending
-     - pending
-     - model
+     -
+     - 0.0013 LSB
+     -
+     - run H, model and extracted core
    * - INL shift under a forced sum-to-dump offset of -3 and +3 mV,
        ngspice against the model
      - 0.2 LSB
-     - pending
-     - pending
-     - pending
-     - model
+     - 0.0004 LSB (tt, +3 mV)
+     - 0.0005 LSB
+     - 0.0020 LSB (fast_hot, -3 mV)
+     - run H, model and extracted ladder
    * - Share of 1000 model mismatch samples with INL within 1 LSB,
        stretch goal
      - 99 % min.
-     - pending
-     - pending
-     - pending
-     - model
+     - 100 %
+     - 100 %
+     - 100 %
+     - run H, model
    * - Register bench against its reference model, failed checks
      - 0
      -
-     - pending
+     - 0
      -
-     - register
+     - run H, register
    * - Clock cycles checked by the register bench
      - 1000 min.
      -
-     - pending
+     - 2000
      -
-     - register
+     - run H, register
    * - Register outputs unknown after reset, in Icarus
      - 0
      -
-     - pending
+     - 0
      -
-     - register
+     - run H, register
    * - Worst setup slack of the routed register, slow and fast corners
      - 0 ns min.
      -
-     - pending
+     - 14.74 ns (slow)
      -
-     - register flow
+     - run H, register flow
    * - Worst hold slack of the routed register, slow and fast corners
      - 0 ns min.
      -
-     - pending
+     - 0.061 ns (fast)
      -
-     - register flow
+     - run H, register flow
    * - Violations left after detailed routing of the register
      - 0
      -
-     - pending
+     - 0
      -
-     - register flow
+     - run H, register flow
 
 A limit without "min." is a maximum, of the magnitude for DNL and INL. The
 notes of the table are as follows.
@@ -312,111 +317,123 @@ The project's own rows cover the design-review cases and the block budgets.
      - not reached (a), 54 mV at fast_hot
      - 177 mV
      - 177 mV (tt)
-     - run G, extracted core
+     - run H, extracted core
    * - SUM - DUMP, every code
      - 100 uV
      - 19 uV (tt)
      - 19 uV
      - not reached (a), 48 uV at fast_hot
-     - run G, extracted core
+     - run H, extracted core
    * - IREF, DC, every code
      - 50 mV min.
      - not reached (a), 88.8 mV at tt
      - 88.8 mV
      - 100.2 mV (fast_hot)
-     - run G, extracted core
+     - run H, extracted core
    * - IREF during the midscale carry
      - 50 mV min.
      - 62.0 mV (slow_cold)
      - 64.1 mV
      - 72.9 mV (fast_hot)
-     - run G, extracted core
+     - run H, extracted core
    * - IREF in the start-up ramps, once the output carries its code
      - 50 mV min.
      - 30.0 mV (fast_hot, 1 us), missed
      - 84.5 mV
      - 101.4 mV (fast_hot, 1 ms)
-     - run G, extracted core
+     - run H, extracted core
    * - Bit-7 switch gate edge, 10 to 90 %, during the carry
      - 20 ns
      - 9.0 ns (fast_hot)
      - 12.0 ns
      - 19.4 ns (slow_cold)
-     - run G, extracted core
+     - run H, extracted core
    * - Drain-end I_REF/I_Dsat of a ladder copy
      - 0.85 to 0.95
      - 0.888 (fast_hot)
      - 0.907
      - 0.919 (slow_cold)
-     - run G, schematic
+     - run H, schematic
    * - VG rail output resistance
      - 1300 Ohm
      - 931 Ohm (tt)
      - 931 Ohm
      - 1008 Ohm (fast_hot)
-     - run G, schematic
+     - run H, schematic
    * - VG recovery time constant after a 5 pC step
      - 0.1 us
      - 0.056 us (fast_hot)
      - 0.060 us
      - 0.072 us (slow_cold)
-     - run G, schematic
+     - run H, schematic
    * - Gate-bias generator current
      - 25 uA
      - 9.4 uA (slow_cold)
      - 12.4 uA
      - 16.8 uA (fast_hot)
-     - run G, schematic
+     - run H, schematic
    * - Dump follower current over a 0 to 20 uA dump load
      - 0.1 uA min.
      - 0.59 uA (slow_cold)
      - 0.78 uA
      - 1.20 uA (fast_hot)
-     - run G, schematic
+     - run H, schematic
    * - Dump reference current at code 0
      - 24 uA
      - 22.03 uA (slow_cold)
      - 22.38 uA
      - 23.04 uA (fast_hot)
-     - run G, schematic
+     - run H, schematic
    * - Bias core current
      - 6 uA
      - 1.98 uA (slow_cold)
      - 2.47 uA
      - 2.91 uA (fast_hot)
-     - run G, schematic
+     - run H, schematic
    * - OTA open-loop DC gain
      - 70 dB min.
      - 71.2 dB (fast_hot)
      - 82.2 dB
      - 82.2 dB (tt)
-     - run G, schematic
+     - run H, schematic
    * - OTA current
      - 14 uA
      - 8.9 uA (slow_cold)
      - 10.6 uA
      - 13.3 uA (fast_hot)
-     - run G, schematic
+     - run H, schematic
    * - Full-scale step settling to 0.5 LSB, worse direction
      - 2 us
      - 2.42 us (slow_cold), missed
      - 2.47 us, missed
      - 2.52 us (fast_hot), missed
-     - run G, extracted core
+     - run H, extracted core
    * - IREF during the full-scale steps
      - 50 mV min.
      - 50.8 mV (fast_hot)
      - 58.4 mV
      - 63.5 mV (slow_cold)
-     - run G, extracted core
+     - run H, extracted core
    * - Output beyond its final value after a full-scale step, of full scale
      - 25 %
      - 59.6 % (slow_cold), missed
      - 60.5 %, missed
      - 60.5 % (tt), missed
-     - run G, extracted core
+     - run H, extracted core
+   * - DNL at all 256 codes, nominal, with the loop's systematic offset
+     - 0.7 LSB
+     - 0.0031 LSB (slow_cold)
+     - 0.0042 LSB
+     - 0.0106 LSB (fast_hot)
+     - run H, model
+   * - Endpoint INL at all 256 codes, nominal, as above
+     - 1 LSB
+     - 0.0038 LSB (slow_cold)
+     - 0.0110 LSB
+     - 0.0246 LSB (fast_hot)
+     - run H, model
 
-The drawn blocks also pass rows of their own in run G. The extracted ladder
+The drawn blocks also pass rows of their own in run H. The extracted ladder
 alone, with SUM and DUMP held at the corner's dump potential, gives DNL of
 0.0040 to 0.0074 LSB against 0.7 LSB. The extracted drivers alone give bit-7
 edges of 4.2 to 9.1 ns against 20 ns at the lowest VG.
@@ -424,11 +441,11 @@ edges of 4.2 to 9.1 ns against 20 ns at the lowest VG.
 3 Typical curves
 ================
 
-The curves of sections 3.1 to 3.4 are drawn by ``scripts/plots.py`` from the
-run folders of run G::
+The curves of sections 3.1 to 3.5 are drawn by ``scripts/plots.py`` from the
+run folders of run H (build/signoff/husmo/spec of its clone)::
 
-   make plots RUNS=/tmp/ci/build/signoff/husmo/spec RUN_NAME="run G" \
-        PLOTS="linearity:tt,fast_hot settling step startup"
+   make plots RUN_NAME="run H" \
+        PLOTS="linearity:tt,fast_hot settling step startup yield agreement"
 
 3.1 Linearity
 -------------
@@ -441,7 +458,7 @@ fast_hot, section 2.2).
 
 .. figure:: linearity.png
 
-   DNL and endpoint INL, extracted core, run G.
+   DNL and endpoint INL, extracted core, run H.
 
 3.2 Midscale carry
 ------------------
@@ -454,7 +471,7 @@ and fast_hot and twice at slow_cold before it enters it for good, within
 
 .. figure:: settling.png
 
-   Midscale carry into the 2 pF node, extracted core, run G.
+   Midscale carry into the 2 pF node, extracted core, run H.
 
 3.3 Full-scale step
 -------------------
@@ -468,7 +485,7 @@ the overshoot to about 32 uA, 60 % of full scale, and the settling time of
 
 .. figure:: step.png
 
-   Full-scale steps, extracted core, run G.
+   Full-scale steps, extracted core, run H.
 
 3.4 Start-up
 ------------
@@ -486,16 +503,39 @@ ramp ends at every corner.
 
 .. figure:: startup.png
 
-   Start-up after a 1 us ramp, extracted core, run G.
+   Start-up after a 1 us ramp, extracted core, run H.
 
 3.5 Model
 ---------
 
-The model's yield histogram (``yield.png``, the worst endpoint INL of each
-of 1000 mismatch samples per corner) and its agreement with the transistors
-at tt (``agreement.png``) are drawn by ``make plots PLOTS="yield agreement"``
-from the model and agreement benches. Those benches are not built yet, so
-neither plot is shown.
+The model (``husmo/model.py``) composes the ladder from one-stage benches of
+its own stages, run at each corner by the model's benches themselves. Each
+stage gives its split, the secant sensitivity of its leg to the potential at
+its top for -3 and +3 mV, the small-signal terms of its nodes, and its gm/ID
+(de Haan et al., sections "Operation principle", "Second order effects" and
+"Offset"). Unit mismatch comes from the kit's A_VT and A_beta through the
+composite rule (section "Mismatch"), and the OTA's random offset (107 uV
+sigma, from its input pair's area) acts through the same offset network.
+The stage benches take the ladder's schematic, and the ladders that the
+model is compared with are extracted.
+
+At tt the model's worst-code INL is 0.0110 LSB against the transistors'
+0.0097 LSB, and the two curves differ by 0.0074 LSB at most at one code
+(code 207). An offset of -3 or +3 mV forced between SUM and DUMP moves the
+INL of the extracted ladder by up to 1.62 to 1.82 LSB, and the model gives
+that shift within 0.0021 LSB at every code and corner. Of 1000 seeded
+mismatch samples per corner, every one lies within 1 LSB. The worst sample
+reads 0.573 LSB at tt, 0.692 LSB at slow_cold and 0.457 LSB at fast_hot,
+and the median 0.229, 0.284 and 0.176 LSB. At tt, 17 of the 20 transistor
+samples give 0.139 to 0.418 LSB (section 2.1, note b).
+
+.. figure:: agreement.png
+
+   Endpoint INL of the model against the whole circuit at tt, run H.
+
+.. figure:: yield.png
+
+   Worst endpoint INL of 1000 model samples at each corner, run H.
 
 3.6 Drawn core
 --------------
@@ -515,22 +555,33 @@ each other row by row.
 
 ngspice has no periodic noise analysis, and its devices are silent in
 transient. The output noise is therefore an estimate from ngspice's
-``.noise`` of the whole circuit at code 128, which the model bench will
-make at each corner.
+``.noise`` of the whole circuit at code 128, made by the model bench at each
+corner, and given below in LSB rms (1 LSB is 78.1 nA).
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
+   * - Output noise current at code 128, estimate
      - tt
      - slow_cold
      - fast_hot
      - Source
-   * - Output noise current at code 128, estimate
-     - pending
-     - pending
-     - pending
-     - model bench, ``.noise``
+   * - 10 Hz to 100 kHz
+     - 0.0085 LSB
+     - 0.0061 LSB
+     - 0.0090 LSB
+     - run H, ``.noise``, schematic and extracted core
+   * - 10 Hz to 1 MHz
+     - 0.203 LSB
+     - 0.172 LSB
+     - 0.329 LSB
+     - run H, ``.noise``, schematic and extracted core
+
+At tt the density falls from 15 pA/rtHz at 10 Hz to about 1.5 pA/rtHz near
+7 kHz and rises above 100 kHz to 29 pA/rtHz at 1 MHz, so the wide band is
+set by the noise above 100 kHz, most likely that of the regulated-cascode
+loop. Its source was not traced. The next stage's own bandwidth decides how
+much of it counts.
 
 5 Area
 ======
@@ -570,8 +621,8 @@ footprints, MOS doubled for wiring and wells, capacitors as drawn).
      - 139,284
      - sum, before the top-level wiring
    * - husmo_reg
-     - pending
-     - register flow
+     - 722
+     - run H, register flow, standard cells placed in a 65 um x 65 um core
 
 The MIM capacitors on the VG rail (67 pF) and the dump follower's gate
 (8.4 pF) take about 51,000 um2, more than the drawn ladder.
@@ -601,7 +652,7 @@ benches load it with 2 pF through 1 kOhm. The output current flows into OUT.
 Code 0 does not give zero current. A keep-alive sink in the OTA holds MC on,
 so that the loop stays closed at code 0 and leaves it without railing VC.
 The sink adds 0.40 LSB at tt, 0.47 LSB at slow_cold and 0.45 LSB at
-fast_hot to every code (step bench, run G). Endpoint INL and DNL do not see
+fast_hot to every code (step bench, run H). Endpoint INL and DNL do not see
 it.
 
 6.4 Reset code
@@ -676,7 +727,7 @@ stays within 0.888 to 0.919, as listed below.
 .. list-table::
    :header-rows: 1
 
-   * - Gatebias bench, schematic, run G
+   * - Gatebias bench, schematic, run H
      - tt
      - slow_cold
      - fast_hot
