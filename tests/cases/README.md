@@ -4,7 +4,7 @@ The folders here are run folders for `python3 -m husmo.post` (the flow_ folders 
 
 ## 1 Generated cases
 
-Every folder but one is written by make_cases.py, whose first line in each data file says so. The folders are named after the bench and the case.
+Every folder but those of sections 2 and 3 is written by make_cases.py, whose first line in each data file says so. The folders are named after the bench and the case.
 
 | Prefix | Content |
 |---|---|
@@ -17,3 +17,14 @@ After a change to make_cases.py, it is run again from the project root (`python3
 ## 2 ngspice case
 
 The data files in ngspice_loop were written by `ngspice -b loop.sp` in that folder. The deck breaks a known two-pole loop whose second pole comes from the loading of the break alone, and injects a voltage and a current there as benches/loop.sp does. The file layout of a complex vector and the signs of both injection ratios are then checked against ngspice itself.
+
+## 3 Hand-written cases
+
+The model and plot cases were typed by hand, each small enough to check by reading it.
+
+| Case | Content |
+|---|---|
+| model_ideal.json | a model parameter file of an ideal ladder, every split exactly 1/2 and no offset |
+| model_garbled.json, model_nan.json, model_no_key.json, model_short.json | parameter files that are not JSON, hold nan, lack a key, or hold too few stages |
+| plots_model/ | model and agreement data in the formats that the model benches write, for the datasheet plots |
+| plots_garbled/ | the same files with text and short rows |
