@@ -11,13 +11,16 @@ of the kit's own subcircuit.
 
 import argparse
 import json
-import os
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from husmo.kit import KitError, pdk_root  # noqa: E402
+
 RTL = ROOT / "rtl" / "husmo_reg.sv"
 TOP = "husmo_reg"
 STDCELL = Path("ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
@@ -45,13 +48,6 @@ write_verilog -noattr {verilog}
 
 class NetlistError(RuntimeError):
     pass
-
-
-def pdk_root():
-    root = os.environ.get("PDK_ROOT")
-    if not root or not Path(root, "ihp-sg13g2").is_dir():
-        raise NetlistError("PDK_ROOT must hold ihp-sg13g2")
-    return Path(root)
 
 
 def kit_pins(path):
@@ -149,7 +145,7 @@ def main(argv=None):
         write_spice(spice(design, pins), args.spice)
         if args.verilog:
             args.verilog.write_text(verilog)
-    except (NetlistError, OSError, ValueError) as error:
+    except (NetlistError, KitError, OSError, ValueError) as error:
         print(f"reg_netlist: {error}", file=sys.stderr)
         return 1
     return 0
