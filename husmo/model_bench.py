@@ -72,12 +72,7 @@ def transistor_linearity(run):
     deck = ["Husmo model: whole-circuit linearity for the agreement", *head, *body, *control]
     folder, _ = run.ngspice("linearity", "\n".join(deck) + "\n")
     try:
-        table = post.read_table(folder / "linearity.dat")
-        whole = np.abs(table.column("code") - np.rint(table.column("code"))) < 1e-3
-        table = table.rows_where(whole)
-        table = table.rows_where(np.argsort(table.column("code"), kind="stable"))
-        if len(table) != model.CODES or np.any(np.abs(table.column("code") - np.arange(model.CODES)) > 1e-3):
-            raise blocks.BlockError(f"{table.path}: codes are not 0 to {model.CODES - 1}")
+        table = post.whole_codes(post.read_table(folder / "linearity.dat"))
         current = table.column("iout")
         reference = float(np.mean(table.column("iref")))
     except post.PostError as error:

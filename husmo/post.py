@@ -201,23 +201,27 @@ def reference_off(reference):
     return f"mean reference current {reference * 1e6:.4g} uA is more than 20 % off {REFERENCE * 1e6:.4g} uA"
 
 
+def whole_codes(table):
+    """Rows of a linearity sweep at whole codes, in code order, each code 0 to 255 once.
+
+    The sweep may step between whole codes and run either way.
+    """
+    whole = np.abs(table.column("code") - np.rint(table.column("code"))) < 1e-3
+    table = table.rows_where(whole)
+    table = table.rows_where(np.argsort(table.column("code"), kind="stable"))
+    if len(table) != CODES:
+        raise PostError(f"{table.path}: {len(table)} rows at whole codes, expected the {CODES} codes 0 to {CODES - 1}")
+    if np.any(np.abs(table.column("code") - np.arange(CODES)) > 1e-3):
+        raise PostError(f"{table.path}: codes are not 0 to {CODES - 1} in order")
+    return table
+
+
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
 def linearity(folder, args, figures):
-    table = read_table(folder / "linearity.dat")
-
-    # The sweep may step between whole codes and run either way; only whole
-    # codes are judged, in code order.
-    whole = np.abs(table.column("code") - np.rint(table.column("code"))) < 1e-3
-    table = table.rows_where(whole)
-    table = table.rows_where(np.argsort(table.column("code"), kind="stable"))
-    code = table.column("code")
+    table = whole_codes(read_table(folder / "linearity.dat"))
     current = table.column("iout")
-    if len(table) != CODES:
-        raise PostError(f"{table.path}: {len(table)} rows at whole codes, expected {CODES}")
-    if np.any(np.abs(code - np.arange(CODES)) > 1e-3):
-        raise PostError(f"{table.path}: codes are not 0 to {CODES - 1} in order")
     reference = float(np.mean(table.column("iref")))
     if not reference > 0:
         raise PostError(f"{table.path}: mean iref is {reference:.4g} A, not positive")

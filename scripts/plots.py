@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from husmo import measure  # noqa: E402
-from husmo.post import CODES, LSB, PostError, dc_finals, read_table  # noqa: E402
+from husmo.post import CODES, LSB, PostError, dc_finals, read_table, whole_codes  # noqa: E402
 
 CORNERS         = ("tt", "slow_cold", "fast_hot")
 COLOURS         = {"tt": "#1f77b4", "slow_cold": "#2ca02c", "fast_hot": "#d62728"}
@@ -63,15 +63,11 @@ def column(data, name):
 
 def transfer(data):
     """Codes 0 to 255 and their output currents, in code order, from a linearity sweep."""
-    code = column(data, "code")
-    current = column(data, "iout")
-    whole = np.abs(code - np.rint(code)) < 1e-3
-    order = np.argsort(code[whole], kind="stable")
-    code = np.rint(code[whole][order])
-    current = current[whole][order]
-    if code.size != CODES or np.any(code != np.arange(CODES)):
-        raise PlotError(f"{data.path}: whole codes are not 0 to {CODES - 1}, each once")
-    return code, current
+    try:
+        data = whole_codes(data)
+    except PostError as error:
+        raise PlotError(str(error)) from None
+    return np.rint(data.column("code")), column(data, "iout")
 
 
 def finals(data, codes):
