@@ -71,23 +71,9 @@ tran 2n 5u 0 5n
 let iout  = -i(vout)
 let viref = v(ref)
 let vg    = v(xdut.vg)
-wrdata settling.dat iout viref vg
-
-* bit-7 drive edges, 10 to 90 % of the rail
-meas tran vgtop find v(xdut.vg) at=0.99u
-let low  = 0.1*vgtop
-let high = 0.9*vgtop
-meas tran gs7_rise trig v(xdut.gs7) val=$&low  rise=1 targ v(xdut.gs7) val=$&high rise=1
-meas tran gd7_fall trig v(xdut.gd7) val=$&high fall=1 targ v(xdut.gd7) val=$&low  fall=1
-meas tran gs7_fall trig v(xdut.gs7) val=$&high fall=1 targ v(xdut.gs7) val=$&low  fall=1
-meas tran gd7_rise trig v(xdut.gd7) val=$&low  rise=1 targ v(xdut.gd7) val=$&high rise=1
-let edges = vector(4)
-let edges[0] = gs7_rise
-let edges[1] = gd7_fall
-let edges[2] = gs7_fall
-let edges[3] = gd7_rise
-let edge_ns = 1e9*vecmax(edges)
-echo "drive_edge_ns = $&edge_ns"
+let gs7   = v(xdut.gs7)
+let gd7   = v(xdut.gd7)
+wrdata settling.dat iout viref vg gs7 gd7
 
 * DC finals as a two-row table
 setplot new

@@ -164,6 +164,72 @@ def largest_drop(time, values, start, stop, reference):
     return float(max(0.0, np.max(reference - samples)))
 
 
+def excursion(time, values, start, stop, initial, final):
+    """Largest excursion beyond the band from initial to final within [start, stop].
+
+    A step that moves only towards its final value stays inside the band
+    between its initial and final values. Anything outside it counts, on
+    either side: an overshoot past the final value as well as a glitch the
+    wrong way past the initial one. Returns (peak, area). peak is signed,
+    positive above the band and negative below it, and zero when the
+    waveform never leaves it. area is the time integral of the part outside
+    the band, on both sides (A s for a current).
+    """
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    within(time, start, stop)
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+
+    low, high = min(initial, final), max(initial, final)
+    beyond = samples - np.clip(samples, low, high)
+    index = int(np.argmax(np.abs(beyond)))
+    outside = np.abs(beyond)
+    area = float(np.sum(np.diff(grid) * (outside[1:] + outside[:-1]) / 2))
+    return float(beyond[index]), area
+
+
+def edge_time(time, values, start, stop, low=0.1, high=0.9):
+    """Rise or fall time of the first transition after start, in s, or None.
+
+    The swing runs from the value at start to the settled value at stop, so
+    a rail that droops during the edge does not move the thresholds. The
+    time runs from the first crossing of the low fraction of the swing to
+    the first crossing of the high fraction after it, both interpolated.
+    Returns None when the waveform never completes the transition, and when
+    it does not move (a swing under 1e-9 of its level).
+    """
+    time = check_time(time)
+    values = np.asarray(values, dtype=float)
+    within(time, start, stop)
+    if not 0 <= low < high <= 1:
+        raise MeasureError(f"edge fractions {low} and {high} are not in order within 0 to 1")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))
+    swing = samples[-1] - samples[0]
+    if abs(swing) <= 1e-9 * max(abs(samples[0]), abs(samples[-1]), 1e-30):
+        return None
+
+    # progress from 0 at the start value to 1 at the settled value
+    progress = (samples - samples[0]) / swing
+    crossings = []
+    begin = 0
+    for level in (low, high):
+        above = np.flatnonzero(progress[begin:] >= level)
+        if above.size == 0:
+            return None
+        index = begin + int(above[0])
+        if index == 0:
+            crossings.append(grid[0])
+        else:
+            fraction = (level - progress[index - 1]) / (progress[index] - progress[index - 1])
+            crossings.append(grid[index - 1] + fraction * (grid[index] - grid[index - 1]))
+        begin = index
+    return float(crossings[1] - crossings[0])
+
+
 # ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------

@@ -299,6 +299,42 @@ def finals_off(references, finals):
     return [reason for reason in reasons if reason]
 
 
+def excursion_after(time, current, start, stop, initial, final):
+    """Peak beyond the band from initial to final after one edge (A), and its charge (C)."""
+    peak, charge = measure.excursion(time, current, start, stop, initial, final)
+    return abs(peak), charge
+
+
+def gate_edges(figures, time, gates, edges, stop):
+    """10 to 90 % times in ns of each gate after each edge, against its settled value.
+
+    gates maps a name to its waveform; each edge is timed up to the next
+    edge (the last up to stop), where the gate has long settled. A gate that
+    does not complete its transition gets FAIL and a note.
+    """
+    times = {}
+    bounds = list(edges) + [stop]
+    for index, edge in enumerate(edges):
+        for name, values in gates.items():
+            seconds = measure.edge_time(time, values, edge, bounds[index + 1])
+            if seconds is None:
+                figures.note(f"{name} does not complete its edge at {edge:.4g} s")
+                times[name, index] = FAIL
+            else:
+                times[name, index] = seconds * 1e9
+    return times
+
+
+def edge_ratio(rises, falls):
+    """Slower direction over the faster, from the slowest edge of each direction."""
+    rise, fall = max(rises), max(falls)
+    if FAIL in (rise, fall):
+        return FAIL
+    if not min(rise, fall) > 0:
+        raise PostError(f"an edge time is not positive (rise {rise:.4g} ns, fall {fall:.4g} ns)")
+    return max(rise, fall) / min(rise, fall)
+
+
 def settling(folder, args, figures):
     below, above = CODES // 2 - 1, CODES // 2
     record = read_table(folder / "settling.dat")
@@ -317,15 +353,22 @@ def settling(folder, args, figures):
     # the edge itself cannot count against the up step.
     early = time < down
     steps = (
-        ("up", time[early], current[early], gate[early], up, above),
-        ("down", time, current, gate, down, below),
+        ("up", time[early], current[early], gate[early], up, below, above),
+        ("down", time, current, gate, down, above, below),
     )
     settled = {}
+    glitch = {}
     droop = 0.0
-    for name, window_time, window_current, window_gate, start, code in steps:
+    for name, window_time, window_current, window_gate, start, initial, code in steps:
         settled[name] = settle_after(figures, name, window_time, window_current, start, code, finals[code])
+        glitch[name] = excursion_after(window_time, window_current, start, window_time[-1],
+                                       finals[initial], finals[code])
         before = float(np.interp(start, time, gate))
         droop = max(droop, measure.largest_drop(window_time, window_gate, start, window_time[-1], before))
+
+    # bit-7 gates: GS7 rises and GD7 falls at the up edge
+    edges = gate_edges(figures, time, {"gs7": record.column("gs7"), "gd7": record.column("gd7")},
+                       (up, down), time[-1])
 
     # liveness
     reasons = finals_off(references, finals)
@@ -336,12 +379,22 @@ def settling(folder, args, figures):
     if reasons:
         figures.dead("; ".join(reasons) + f" (measured up {settled['up']:.4g} us, down {settled['down']:.4g} us)")
         figures.add("settle_us", FAIL)
+        figures.add("glitch_lsb", FAIL)
     else:
         figures.add("settle_us", max(settled.values()))
         figures.add("settle_up_us", settled["up"])
         figures.add("settle_down_us", settled["down"])
+        figures.add("glitch_lsb", max(peak for peak, _ in glitch.values()) / LSB)
+        for name, (peak, charge) in glitch.items():
+            figures.add(f"glitch_{name}_lsb", peak / LSB)
+            figures.add(f"glitch_{name}_fc", charge * 1e15)
     figures.add("iref_min_mv", np.min(record.column("viref")) * 1e3)
     figures.add("vg_droop_mv", droop * 1e3)
+    figures.add("drive_edge_ns", max(edges.values()))
+    figures.add("gs7_rise_ns", edges["gs7", 0])
+    figures.add("gs7_fall_ns", edges["gs7", 1])
+    figures.add("gd7_fall_ns", edges["gd7", 0])
+    figures.add("gd7_rise_ns", edges["gd7", 1])
 
 
 def step(folder, args, figures):
@@ -352,24 +405,38 @@ def step(folder, args, figures):
     references = dc_finals(finals_table, (low, high), "iref")
     time = record_time(record)
     current = record.column("iout")
-    up, down = args.edges
-    if not time[0] <= up < down < time[-1]:
-        raise PostError(f"edges {up:.4g} s and {down:.4g} s must be in order inside the record "
-                        f"({time[0]:.4g} s to {time[-1]:.4g} s)")
+    first, down, second = args.edges
+    if not time[0] <= first < down < second < time[-1]:
+        raise PostError(f"edges {first:.4g} s, {down:.4g} s and {second:.4g} s must be in order inside the "
+                        f"record ({time[0]:.4g} s to {time[-1]:.4g} s)")
     fullscale = (CODES - 1) / CODES * references[high]
 
-    # The up window stops short of the down edge, as in settling.
-    early = time < down
+    # Each window stops short of the next edge, as in settling. The second
+    # up step starts from the history that the down step left.
     steps = (
-        ("up", time[early], current[early], up, high, 1.0),
-        ("down", time, current, down, low, -1.0),
+        ("up", first, down, low, high),
+        ("down", down, second, high, low),
+        ("up2", second, time[-1] + 1, low, high),
     )
     settled = {}
     beyond = {}
-    for name, window_time, window_current, start, code, sign in steps:
+    for name, start, stop, initial, code in steps:
+        window = time < stop
+        window_time, window_current = time[window], current[window]
         settled[name] = settle_after(figures, name, window_time, window_current, start, code, finals[code])
-        after = window_current[window_time >= start]
-        beyond[name] = max(0.0, float(np.max(sign * (after - finals[code])))) / fullscale * 100
+        peak, _ = excursion_after(window_time, window_current, start, window_time[-1],
+                                  finals[initial], finals[code])
+        beyond[name] = peak / fullscale * 100
+
+    # VC after the down step, while the output sits at code 0
+    window = (time >= down) & (time < second)
+    vc_min = float(np.min(record.column("vc")[window]))
+
+    # bit-7 gates with all eight bits switching
+    gates = {"gs7": record.column("gs7"), "gd7": record.column("gd7")}
+    edges = gate_edges(figures, time, gates, (first, down, second), time[-1])
+    rises = [edges["gs7", 0], edges["gs7", 2], edges["gd7", 1]]
+    falls = [edges["gs7", 1], edges["gd7", 0], edges["gd7", 2]]
 
     # liveness
     reasons = finals_off(references, finals)
@@ -379,14 +446,19 @@ def step(folder, args, figures):
         figures.add("settle_us", FAIL)
         figures.add("overshoot_pct", FAIL)
         figures.add("iref_min_mv", 0.0)
+        figures.add("vc_min_mv", 0.0)
         return
     figures.add("settle_us", max(settled.values()))
-    figures.add("settle_up_us", settled["up"])
-    figures.add("settle_down_us", settled["down"])
     figures.add("overshoot_pct", max(beyond.values()))
-    figures.add("overshoot_up_pct", beyond["up"])
-    figures.add("overshoot_down_pct", beyond["down"])
+    for name in settled:
+        figures.add(f"settle_{name}_us", settled[name])
+        figures.add(f"overshoot_{name}_pct", beyond[name])
     figures.add("iref_min_mv", np.min(record.column("viref")) * 1e3)
+    figures.add("vc_min_mv", vc_min * 1e3)
+    figures.add("edge_max_ns", max(edges.values()))
+    figures.add("edge_rise_ns", max(rises))
+    figures.add("edge_fall_ns", max(falls))
+    figures.add("edge_ratio", edge_ratio(rises, falls))
     figures.add("code0_offset_lsb", (finals[low] - ideal_current(low, references[low])) / LSB)
 
 
@@ -639,11 +711,13 @@ def code_list(text):
     return codes
 
 
-def edge_pair(text):
-    edges = number_list(float)(text)
-    if len(edges) != 2:
-        raise argparse.ArgumentTypeError(f"expected two edge times, got {len(edges)}")
-    return edges
+def edge_times(count):
+    def parse(text):
+        edges = number_list(float)(text)
+        if len(edges) != count:
+            raise argparse.ArgumentTypeError(f"expected {count} edge times, got {len(edges)}")
+        return edges
+    return parse
 
 
 def parser():
@@ -656,11 +730,11 @@ def parser():
     benches.add_parser("fullscale", parents=[common]).set_defaults(handler=fullscale)
 
     bench = benches.add_parser("settling", parents=[common])
-    bench.add_argument("--edges", type=edge_pair, required=True, help="T1,T2 in s")
+    bench.add_argument("--edges", type=edge_times(2), required=True, help="T1,T2 in s")
     bench.set_defaults(handler=settling)
 
     bench = benches.add_parser("step", parents=[common])
-    bench.add_argument("--edges", type=edge_pair, required=True, help="T1,T2 in s")
+    bench.add_argument("--edges", type=edge_times(3), required=True, help="T1,T2,T3 in s")
     bench.set_defaults(handler=step)
 
     bench = benches.add_parser("supply", parents=[common])

@@ -162,6 +162,106 @@ def test_largest_drop():
 
 
 # ------------------------------------------------------------------------------
+# Excursions and edges
+# ------------------------------------------------------------------------------
+def falling_step(wrong):
+    """20 uA to 0 at 1 us with a 100 ns tail; wrong A above the start, decaying in 20 ns."""
+    time = np.linspace(0, 3e-6, 30001)
+    local = np.clip(time - 1e-6, 0, None)
+    current = np.where(time > 1e-6, 20e-6 * np.exp(-local / 100e-9) + wrong * np.exp(-local / 20e-9), 20e-6)
+    return time, current
+
+
+def one_sided_overshoot(time, current, start, final):
+    """The former reading of a falling step: undershoot below the final value alone."""
+    after = current[time >= start]
+    return max(0.0, float(np.max(-(after - final))))
+
+
+def test_wrong_way_glitch_on_a_falling_step():
+    time, current = falling_step(8e-6)
+    peak, _ = measure.excursion(time, current, 1e-6, 3e-6, 20e-6, 0.0)
+
+    # largest at t = 1 us + dt, where both terms are still whole
+    dt = time[1] - time[0]
+    expected = 20e-6 * math.exp(-dt / 100e-9) + 8e-6 * math.exp(-dt / 20e-9) - 20e-6
+    assert peak == pytest.approx(expected, rel=1e-9)
+    assert peak > 0.25 * 20e-6
+    assert one_sided_overshoot(time, current, 1e-6, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("initial, final, expected", [(0.0, 10e-6, 3e-6), (10e-6, 0.0, -1e-6)])
+def test_excursion_on_either_side_and_in_either_direction(initial, final, expected):
+    # a bump 3 uA above the final value at 1.5 us and a dip to -1 uA at 2.5 us;
+    # on the falling step the bump stays inside the band, below the start
+    time = np.linspace(0, 3e-6, 3001)
+    bump = np.exp(-((time - 1.5e-6) / 50e-9) ** 2)
+    dip = np.exp(-((time - 2.5e-6) / 50e-9) ** 2)
+    current = final + 3e-6 * bump - (final + 1e-6) * dip
+    peak, area = measure.excursion(time, current, 1e-6, 3e-6, initial, final)
+    assert peak == pytest.approx(expected, rel=1e-6)
+    assert area > 0
+
+
+def test_excursion_inside_the_band_is_zero():
+    time = np.linspace(0, 1e-6, 101)
+    current = 5e-6 * (1 - np.exp(-time / 100e-9))
+    assert measure.excursion(time, current, 0.0, 1e-6, 0.0, 5e-6) == (0.0, 0.0)
+
+
+def test_excursion_area_of_a_square_pulse():
+    # 2 uA above the band for 100 ns (10 samples of 10 ns, edges one sample wide)
+    time = np.arange(0, 1e-6 + 1e-15, 10e-9)
+    current = np.where((time > 395e-9) & (time < 505e-9), 7e-6, 5e-6)
+    peak, area = measure.excursion(time, current, 0.0, 1e-6, 0.0, 5e-6)
+    assert peak == pytest.approx(2e-6)
+    assert area == pytest.approx(2e-6 * 110e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("start, stop", [(0.5e-6, 0.5e-6), (-1e-6, 0.5e-6), (0.5e-6, 2e-6)])
+def test_excursion_rejects_a_bad_window(start, stop):
+    time = np.linspace(0, 1e-6, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(time, np.zeros(11), start, stop, 0.0, 1.0)
+
+
+def gate(time, at, duration, before, after):
+    return np.interp(time, [at, at + duration], [before, after])
+
+
+@pytest.mark.parametrize("before, after", [(0.0, 0.5), (0.5, 0.0)])
+def test_edge_time_of_a_ramp_either_way(before, after):
+    time = np.linspace(0, 1e-6, 1001)
+    values = gate(time, 0.2e-6, 50e-9, before, after)
+    assert measure.edge_time(time, values, 0.1e-6, 0.9e-6) == pytest.approx(40e-9, rel=1e-6)
+
+
+def test_edge_time_against_the_settled_value():
+    # the rail sags during the edge, so the gate settles at 0.45 V, not 0.5 V
+    time = np.linspace(0, 1e-6, 10001)
+    values = gate(time, 0.2e-6, 50e-9, 0.0, 0.45)
+    assert measure.edge_time(time, values, 0.1e-6, 0.9e-6) == pytest.approx(40e-9, rel=1e-6)
+
+
+def test_edge_time_first_transition_only():
+    # rises in 10 ns, then a slow second step later that the window still holds
+    time = np.linspace(0, 1e-6, 10001)
+    values = gate(time, 0.1e-6, 10e-9, 0.0, 0.5)
+    assert measure.edge_time(time, values, 0.05e-6, 0.9e-6) == pytest.approx(8e-9, rel=1e-6)
+
+
+def test_edge_time_of_a_stuck_gate():
+    time = np.linspace(0, 1e-6, 101)
+    assert measure.edge_time(time, np.full(101, 0.5), 0.1e-6, 0.9e-6) is None
+
+
+def test_edge_time_rejects_bad_fractions():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.edge_time(time, time, 0.1e-6, 0.9e-6, low=0.9, high=0.1)
+
+
+# ------------------------------------------------------------------------------
 # Loop gain
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("angle, wrapped", [(180, 180), (-180, 180), (540, 180), (190, -170), (-190, 170), (0, 0)])

@@ -34,7 +34,7 @@ ARGUMENTS = {
     "function": ["function", "--codes", FUNCTION_CODES, "--period", "1e-6", "--start", "0.5e-6"],
     "loop": ["loop", "--codes", "1,128,255"],
     "rail": ["rail", "--codes", "0,128,255"],
-    "step": ["step", "--edges", "1e-6,4e-6"],
+    "step": ["step", "--edges", "1e-6,3e-6,5e-6"],
 }
 ARGUMENTS["settling_dc"] = ARGUMENTS["settling"]
 ARGUMENTS["loop_dc"] = ARGUMENTS["loop"]
@@ -177,6 +177,56 @@ def test_settling_both_orders(run, case, up, down):
     assert figures["settle_us"] == pytest.approx(SLOW, rel=1e-3)
     assert figures["vg_droop_mv"] == pytest.approx(20, abs=1e-3)
     assert figures["iref_min_mv"] == pytest.approx(540, abs=1e-3)
+
+
+def glitch_answer(tau, kick, step):
+    """Peak beyond the band in LSB at the first sample after the edge (5 ns), and its charge in fC.
+
+    The output starts kick LSB past the final value, on the far side of the
+    initial one, so it leaves the band by kick e^(-t/tau) - step, where step
+    is the size of the carry in LSB. The charge is that excess integrated
+    from the first sample until it returns to the band, plus the triangle
+    from the in-band sample at the edge itself to the first one.
+    """
+    first = 5e-9
+    peak = abs(kick) * math.exp(-first / tau) - step
+    back = tau * math.log(abs(kick) / step)
+    charge = (abs(kick) * tau * (math.exp(-first / tau) - math.exp(-back / tau)) - step * (back - first)
+              + peak * first / 2) * LSB
+    return peak, charge * 1e15
+
+
+@pytest.mark.parametrize("case, up, down", [
+    ("settling_up_slow", (100e-9, -6), (60e-9, 4)),
+    ("settling_down_slow", (60e-9, -4), (100e-9, 6)),
+])
+def test_settling_glitch_both_orders(run, case, up, down):
+    code, figures, _ = run("settling", case)
+    assert code == 0
+    step = (make_cases.SETTLE_FINALS[128] - make_cases.SETTLE_FINALS[127]) / LSB
+    up_peak, up_charge = glitch_answer(*up, step)
+    down_peak, down_charge = glitch_answer(*down, step)
+    assert figures["glitch_up_lsb"] == pytest.approx(up_peak, rel=1e-6)
+    assert figures["glitch_down_lsb"] == pytest.approx(down_peak, rel=1e-6)
+    assert figures["glitch_lsb"] == pytest.approx(max(up_peak, down_peak), rel=1e-6)
+    assert figures["glitch_up_fc"] == pytest.approx(up_charge, rel=0.01)
+    assert figures["glitch_down_fc"] == pytest.approx(down_charge, rel=0.01)
+
+
+@pytest.mark.parametrize("case, gs7, gd7", [
+    ("settling_up_slow", (16, 4), (8, 32)),
+    ("settling_down_slow", (32, 8), (4, 16)),
+])
+def test_settling_drive_edges_against_settled_gate(run, case, gs7, gd7):
+    # The gates settle at 0.55 V, under the 0.62 V of VG before the edge,
+    # so 90 % of VG would never be reached.
+    code, figures, _ = run("settling", case)
+    assert code == 0
+    assert figures["gs7_rise_ns"] == pytest.approx(gs7[0], rel=1e-6)
+    assert figures["gs7_fall_ns"] == pytest.approx(gs7[1], rel=1e-6)
+    assert figures["gd7_fall_ns"] == pytest.approx(gd7[0], rel=1e-6)
+    assert figures["gd7_rise_ns"] == pytest.approx(gd7[1], rel=1e-6)
+    assert figures["drive_edge_ns"] == pytest.approx(32, rel=1e-6)
 
 
 def test_settling_swapped_edges_do_not_settle(run):
@@ -457,24 +507,52 @@ def step_answer(tau, overshoot, span):
     return local[outside[-1]] * 1e6, max(0.0, np.max(np.sign(span) * error)) / FULLSCALE * 100
 
 
-@pytest.mark.parametrize("case, up, down, dip", [
-    ("step_up_slow", (200e-9, 4e-6), (100e-9, 2e-6), 80),
-    ("step_down_slow", (100e-9, 2e-6), (200e-9, 4e-6), 45),
+@pytest.mark.parametrize("case, steps, dip", [
+    ("step_up_slow", ((150e-9, 4e-6), (100e-9, 2e-6), (100e-9, 1e-6)), 80),
+    ("step_down_slow", ((100e-9, 2e-6), (150e-9, 4e-6), (100e-9, 1e-6)), 45),
+    ("step_again_slow", ((100e-9, 1e-6), (100e-9, 2e-6), (150e-9, 4e-6)), 80),
 ])
-def test_step_both_orders(run, case, up, down, dip):
+def test_step_every_order(run, case, steps, dip):
     code, figures, _ = run("step", case)
     assert code == 0
     span = make_cases.STEP_FINALS[255] - make_cases.STEP_FINALS[0]
-    up_time, up_over = step_answer(*up, span)
-    down_time, down_over = step_answer(*down, -span)
-    assert figures["settle_up_us"] == pytest.approx(up_time, abs=0.002)
-    assert figures["settle_down_us"] == pytest.approx(down_time, abs=0.002)
-    assert figures["settle_us"] == pytest.approx(max(up_time, down_time), abs=0.002)
-    assert figures["overshoot_up_pct"] == pytest.approx(up_over, rel=1e-3)
-    assert figures["overshoot_down_pct"] == pytest.approx(down_over, rel=1e-3)
-    assert figures["overshoot_pct"] == pytest.approx(max(up_over, down_over), rel=1e-3)
+    answers = {name: step_answer(*edge, sign * span)
+               for name, edge, sign in zip(("up", "down", "up2"), steps, (1, -1, 1))}
+    for name, (settle, over) in answers.items():
+        assert figures[f"settle_{name}_us"] == pytest.approx(settle, abs=0.002)
+        assert figures[f"overshoot_{name}_pct"] == pytest.approx(over, rel=1e-3)
+    assert figures["settle_us"] == pytest.approx(max(settle for settle, _ in answers.values()), abs=0.002)
+    assert figures["overshoot_pct"] == pytest.approx(max(over for _, over in answers.values()), rel=1e-3)
     assert figures["iref_min_mv"] == pytest.approx(dip, abs=0.1)
     assert figures["code0_offset_lsb"] == pytest.approx(0.4, abs=1e-6)
+
+
+def test_step_wrong_way_glitch(run):
+    # The down step first jumps 10 uA above its start and decays in 20 ns;
+    # it never passes its final value. Read one-sided, it has no overshoot.
+    code, figures, _ = run("step", "step_wrong_way")
+    assert code == 0
+    span = make_cases.STEP_FINALS[255] - make_cases.STEP_FINALS[0]
+    above = span * math.exp(-5e-9 / 100e-9) + 10e-6 * math.exp(-5e-9 / 20e-9) - span
+    assert figures["overshoot_down_pct"] == pytest.approx(above / FULLSCALE * 100, rel=1e-6)
+    assert figures["overshoot_pct"] > 25
+
+
+@pytest.mark.parametrize("case, low", [("step_up_slow", 120), ("step_again_slow", 60)])
+def test_step_vc_after_down_step(run, case, low):
+    # VC also dips to 50 mV before the first edge, outside the window judged
+    code, figures, _ = run("step", case)
+    assert code == 0 and figures["vc_min_mv"] == pytest.approx(low, abs=1e-6)
+
+
+@pytest.mark.parametrize("case, rise, fall", [("step_up_slow", 20, 4), ("step_down_slow", 4, 20)])
+def test_step_gate_edges_both_orders(run, case, rise, fall):
+    code, figures, _ = run("step", case)
+    assert code == 0
+    assert figures["edge_rise_ns"] == pytest.approx(rise, rel=1e-6)
+    assert figures["edge_fall_ns"] == pytest.approx(fall, rel=1e-6)
+    assert figures["edge_max_ns"] == pytest.approx(20, rel=1e-6)
+    assert figures["edge_ratio"] == pytest.approx(5, rel=1e-6)
 
 
 def test_step_stuck_up_edge(run):
@@ -485,12 +563,19 @@ def test_step_stuck_up_edge(run):
 def test_step_dead(run):
     code, figures, err = run("step", "step_dead")
     assert code == 0 and "dead:" in err
-    assert figures == {"settle_us": 999, "overshoot_pct": 999, "iref_min_mv": 0}
+    assert figures == {"settle_us": 999, "overshoot_pct": 999, "iref_min_mv": 0, "vc_min_mv": 0}
 
 
-def test_step_edges_outside_record(run):
-    code, _, err = run("step", "step_up_slow", "--edges", "1e-6,8e-6")
+@pytest.mark.parametrize("edges", ["1e-6,3e-6,9e-6", "1e-6,5e-6,3e-6"])
+def test_step_edges_outside_record_or_out_of_order(run, edges):
+    code, _, err = run("step", "step_up_slow", "--edges", edges)
     assert code != 0 and "inside the record" in err
+
+
+def test_step_needs_three_edges(capsys):
+    with pytest.raises(SystemExit) as stop:
+        post.main(["step", "--edges", "1e-6,3e-6", "--dir", str(CASES / "step_up_slow")])
+    assert stop.value.code != 0 and "expected 3 edge times" in capsys.readouterr().err
 
 
 # ------------------------------------------------------------------------------

@@ -189,10 +189,29 @@ def fullscale_cases(root):
 # ------------------------------------------------------------------------------
 SETTLE_EDGES = (0.5e-6, 1.75e-6)
 SETTLE_FINALS = {127: 127 / 256 * REFERENCE + 0.4 * LSB, 128: 128 / 256 * REFERENCE + 0.3 * LSB}
+SETTLE_GATES  = ((20e-9, 5e-9), (10e-9, 40e-9))
+SETTLE_SWING  = 0.55
 
 
-def settling(folder, up, down, droop, finals=SETTLE_FINALS, stuck=False):
-    """up and down are (tau, kick in LSB); droop is the vg dip in V after each edge."""
+def ramp(time, edges):
+    """A gate waveform of straight ramps: edges are (time, duration, level after), from 0 V."""
+    level = np.zeros(time.size)
+    before = 0.0
+    for at, duration, after in edges:
+        moving = (time > at) & (time < at + duration)
+        level[moving] = before + (after - before) * (time[moving] - at) / duration
+        level[time >= at + duration] = after
+        before = after
+    return level
+
+
+def settling(folder, up, down, droop, finals=SETTLE_FINALS, stuck=False, gates=SETTLE_GATES):
+    """up and down are (tau, kick in LSB); droop is the vg dip in V after each edge.
+
+    gates gives the GS7 ramp durations (rise at the up edge, fall at the down
+    edge) and the GD7 ones (fall, then rise). Each swings 0.55 V, under the
+    0.62 V of vg, so a 90 % level taken from vg is never reached.
+    """
     time = np.arange(0, 3e-6 + 1e-12, 5e-9)
     first, second = SETTLE_EDGES
     current = np.full(time.size, finals[127])
@@ -207,11 +226,17 @@ def settling(folder, up, down, droop, finals=SETTLE_FINALS, stuck=False):
     for edge, dip in zip(SETTLE_EDGES, droop):
         after = time > edge
         gate[after] -= dip * (time[after] - edge) / 50e-9 * np.exp(1 - (time[after] - edge) / 50e-9)
+    (gs_rise, gs_fall), (gd_fall, gd_rise) = gates
+    swing = SETTLE_SWING
+    gs7 = ramp(time, ((first, gs_rise, swing), (second, gs_fall, 0.0)))
+    gd7 = swing - ramp(time, ((first, gd_fall, swing), (second, gd_rise, 0.0)))
     write(folder, "settling.dat", [
         ("time", time),
         ("iout", current),
         ("viref", 0.56 - 0.02 * np.exp(-((time - first) / 30e-9) ** 2)),
         ("vg", gate),
+        ("gs7", gs7),
+        ("gd7", gd7),
     ])
     write(folder, "settling_dc.dat", [
         ("v-sweep", [127, 128]),
@@ -223,7 +248,8 @@ def settling(folder, up, down, droop, finals=SETTLE_FINALS, stuck=False):
 
 def settling_cases(root):
     settling(root / "settling_up_slow", (100e-9, -6), (60e-9, 4), (0.012, 0.020))
-    settling(root / "settling_down_slow", (60e-9, -4), (100e-9, 6), (0.020, 0.012))
+    settling(root / "settling_down_slow", (60e-9, -4), (100e-9, 6), (0.020, 0.012),
+             gates=((40e-9, 10e-9), (5e-9, 20e-9)))
     settling(root / "settling_stuck", (100e-9, -6), (60e-9, 4), (0.0, 0.0), stuck=True)
     settling(root / "settling_dead", (100e-9, 0), (60e-9, 0), (0.0, 0.0), finals={127: 0.0, 128: 0.0})
     settling(root / "settling_flat", (100e-9, -6), (60e-9, 4), (0.0, 0.0),
@@ -374,23 +400,41 @@ def loop_cases(root):
 # ------------------------------------------------------------------------------
 # Full-scale steps
 # ------------------------------------------------------------------------------
-STEP_EDGES = (1e-6, 4e-6)
+STEP_EDGES  = (1e-6, 3e-6, 5e-6)
 STEP_FINALS = {0: 0.4 * LSB, 255: 255 / 256 * REFERENCE + 0.3 * LSB}
+STEP_GATES  = ((10e-9, 5e-9, 15e-9), (5e-9, 25e-9, 5e-9))
+STEP_SWING  = 0.5
 
 
-def step(folder, up, down, finals=STEP_FINALS, dip=0.08):
-    """up and down are (tau, overshoot in A, settled or not); IREF dips to dip V after the up edge."""
-    time = np.arange(0, 7e-6 + 1e-12, 5e-9)
-    first, second = STEP_EDGES
+def step(folder, steps, finals=STEP_FINALS, dip=0.08, vc_low=0.12, wrong=0.0, gates=STEP_GATES):
+    """steps holds (tau, overshoot in A) for the up, down and second up edges.
+
+    IREF dips to dip V after the first edge. VC dips to vc_low V 1 us after
+    the down edge, and to 0.05 V before the first edge, outside the window
+    that is judged. wrong is a spike the wrong way at the down edge, in A
+    above the code-255 final, that decays in 20 ns. gates gives the GS7 ramp
+    durations at the three edges (rise, fall, rise) and the GD7 ones (fall,
+    rise, fall).
+    """
+    time = np.arange(0, 8e-6 + 1e-12, 5e-9)
     current = np.full(time.size, finals[0])
-    for edge, (tau, overshoot), start, code in ((first, up, 0, 255), (second, down, 255, 0)):
+    for edge, (tau, overshoot), start, code in zip(STEP_EDGES, steps, (0, 255, 0), (255, 0, 255)):
         after = time > edge
         local = time[after] - edge
         span = finals[code] - finals[start]
         current[after] = (finals[code] - span * np.exp(-local / tau)
                           + np.sign(span) * overshoot * (local / tau) * np.exp(1 - local / tau))
-    level = 0.1 - (0.1 - dip) * np.exp(-((time - first - 50e-9) / 40e-9) ** 2)
-    write(folder, "step.dat", [("time", time), ("iout", current), ("viref", level)])
+    after = time > STEP_EDGES[1]
+    current[after] += wrong * np.exp(-(time[after] - STEP_EDGES[1]) / 20e-9)
+    level = 0.1 - (0.1 - dip) * np.exp(-((time - STEP_EDGES[0] - 50e-9) / 40e-9) ** 2)
+    vc = (0.3 - (0.3 - vc_low) * np.exp(-((time - STEP_EDGES[1] - 1e-6) / 0.2e-6) ** 2)
+          - 0.25 * np.exp(-((time - 0.5e-6) / 0.1e-6) ** 2))
+    gs, gd = gates
+    first, down, second = STEP_EDGES
+    gs7 = ramp(time, ((first, gs[0], STEP_SWING), (down, gs[1], 0.0), (second, gs[2], STEP_SWING)))
+    gd7 = STEP_SWING - ramp(time, ((first, gd[0], STEP_SWING), (down, gd[1], 0.0), (second, gd[2], STEP_SWING)))
+    write(folder, "step.dat", [("time", time), ("iout", current), ("viref", level), ("vc", vc),
+                               ("gs7", gs7), ("gd7", gd7)])
     write(folder, "step_dc.dat", [
         ("v-sweep", [0, 255]),
         ("code", [0, 255]),
@@ -400,10 +444,13 @@ def step(folder, up, down, finals=STEP_FINALS, dip=0.08):
 
 
 def step_cases(root):
-    step(root / "step_up_slow", (200e-9, 4e-6), (100e-9, 2e-6))
-    step(root / "step_down_slow", (100e-9, 2e-6), (200e-9, 4e-6), dip=0.045)
-    step(root / "step_dead", (100e-9, 0.0), (100e-9, 0.0), finals={0: 0.0, 255: 0.0})
-    step(root / "step_stuck", (3e-6, 0.0), (100e-9, 0.0))
+    step(root / "step_up_slow", ((150e-9, 4e-6), (100e-9, 2e-6), (100e-9, 1e-6)))
+    step(root / "step_down_slow", ((100e-9, 2e-6), (150e-9, 4e-6), (100e-9, 1e-6)), dip=0.045,
+         gates=((5e-9, 10e-9, 5e-9), (25e-9, 5e-9, 5e-9)))
+    step(root / "step_again_slow", ((100e-9, 1e-6), (100e-9, 2e-6), (150e-9, 4e-6)), vc_low=0.06)
+    step(root / "step_wrong_way", ((100e-9, 1e-6), (100e-9, 0.0), (100e-9, 1e-6)), wrong=10e-6)
+    step(root / "step_dead", ((100e-9, 0.0), (100e-9, 0.0), (100e-9, 0.0)), finals={0: 0.0, 255: 0.0})
+    step(root / "step_stuck", ((3e-6, 0.0), (100e-9, 0.0), (100e-9, 0.0)))
 
 
 # ------------------------------------------------------------------------------
