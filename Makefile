@@ -9,21 +9,30 @@ CROSSING_BENCHES := bias gatebias dumpref ota rail fullscale
 PLOTS   ?=
 RUNS    ?= build/signoff/husmo/spec
 
-.PHONY: all tables decks gds rules typical bench model logic reset flow crossings test pytest signoff pending plots area clean
+.PHONY: all deps tables decks gds rules typical bench model logic reset flow crossings test pytest signoff pending plots area clean
 
 all: tables decks
 
 # ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+deps: build/requirements.stamp
+
+build/requirements.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+# ------------------------------------------------------------------------------
 # Generated inputs
 # ------------------------------------------------------------------------------
-tables:
+tables: deps
 	$(PYTHON) -m husmo.gmid make
 
-decks:
+decks: deps
 	$(PYTHON) scripts/reg_netlist.py
 	$(PYTHON) scripts/function_deck.py
 
-gds:
+gds: deps
 	$(PYTHON) scripts/layout.py build/gds
 
 # ------------------------------------------------------------------------------
@@ -42,7 +51,7 @@ model: gds
 	@if [ "$(CORNER)" = tt ]; then signoff sim signoff/husmo.toml agreement --corner tt --out build/agreement/tt; fi
 
 # Code register: Icarus bench, reset test and the stock flow, into build/
-logic reset:
+logic reset: deps
 	$(PYTHON) -m husmo.logic $@ --dir build/$@
 
 flow:
@@ -64,7 +73,7 @@ crossings: gds
 # ------------------------------------------------------------------------------
 test: pytest rules signoff pending
 
-pytest:
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 rules: gds
@@ -80,10 +89,10 @@ pending:
 	@cat signoff/pending
 
 # PLOTS picks plots and corners (linearity:tt,fast_hot step), RUNS the spec folders
-plots:
+plots: deps
 	$(PYTHON) scripts/plots.py $(PLOTS) --runs $(RUNS) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
-area:
+area: deps
 	$(PYTHON) scripts/area.py
 
 clean:
