@@ -22,11 +22,13 @@ CORNERS         = ("tt", "slow_cold", "fast_hot")
 COLOURS         = {"tt": "#1f77b4", "slow_cold": "#2ca02c", "fast_hot": "#d62728"}
 YIELD_LIMIT_LSB = 1.0
 IREF_FLOOR_MV   = 50
+VC_FLOOR_MV     = 100
+GLITCH_LSB      = 8
 DPI             = 80
 
 # edges and ramp of the settling, step and startup benches (signoff/husmo.toml)
 SETTLING_EDGES  = (1e-6, 3e-6)
-STEP_EDGES      = (1e-6, 5e-6)
+STEP_EDGES      = (1e-6, 3e-6, 5e-6)
 STARTUP_RAMP_US = 1
 
 
@@ -165,25 +167,32 @@ def plot_settling(runs, corners, out, run_name="", edges=SETTLING_EDGES):
             axis.plot(time, error, color=COLOURS.get(corner), label=corner, linewidth=0.8)
     for axis, name in zip(axes, ("127 to 128", "128 to 127")):
         axis.axhspan(-0.5, 0.5, color="0.85", zorder=0)
+        for level in (-GLITCH_LSB, GLITCH_LSB):
+            axis.axhline(level, color="k", linestyle="--", linewidth=0.6)
         axis.set_xlabel(f"time after the edge, {name} (us)")
-        axis.set_ylim(-3, 3)
+        axis.set_ylim(-1.5 * GLITCH_LSB, 1.5 * GLITCH_LSB)
     axes[0].set_ylabel("output error (LSB)")
     finish(figure, axes, caption("Midscale carry, extracted ladder", run_name), out)
 
 
 def plot_step(runs, corners, out, run_name="", edges=STEP_EDGES):
-    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.6), sharex=True)
+    figure, axes = plt.subplots(3, 1, figsize=(6.4, 6.0), sharex=True)
     for corner in corners:
         record = table(runs, "step", corner, "step.dat")
         finals(table(runs, "step", corner, "step_dc.dat"), (0, CODES - 1))
         time = record_time(record) * 1e6
-        axes[0].plot(time, column(record, "iout") * 1e6, color=COLOURS.get(corner), label=corner, linewidth=0.8)
-        axes[1].plot(time, column(record, "viref") * 1e3, color=COLOURS.get(corner), label=corner, linewidth=0.8)
+        style = dict(color=COLOURS.get(corner), label=corner, linewidth=0.8)
+        axes[0].plot(time, column(record, "iout") * 1e6, **style)
+        axes[1].plot(time, column(record, "viref") * 1e3, **style)
+        axes[2].plot(time, column(record, "vc") * 1e3, **style)
     axes[1].axhline(IREF_FLOOR_MV, color="k", linestyle="--", linewidth=0.6)
+    axes[2].axhline(VC_FLOOR_MV, color="k", linestyle="--", linewidth=0.6)
     axes[0].set_ylabel("output current (uA)")
     axes[1].set_ylabel("IREF (mV)")
-    axes[1].set_xlabel(f"time (us), code 0 to 255 at {edges[0] * 1e6:g} us, 255 to 0 at {edges[1] * 1e6:g} us")
-    finish(figure, axes, caption("Full-scale step, extracted ladder", run_name), out)
+    axes[2].set_ylabel("VC (mV)")
+    up, down, again = (edge * 1e6 for edge in edges)
+    axes[2].set_xlabel(f"time (us), code 0 to 255 at {up:g} us, 255 to 0 at {down:g} us, 0 to 255 at {again:g} us")
+    finish(figure, axes, caption("Full-scale steps, extracted ladder", run_name), out)
 
 
 def plot_startup(runs, corners, out, run_name=""):

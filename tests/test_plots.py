@@ -89,7 +89,7 @@ def test_transient_plots(tmp_path):
         ("startup", "tt_ramp_us_1"): "startup_ok",
     })]
     plots.plot_settling(runs, ["tt", "fast_hot"], tmp_path / "settling.png", edges=(0.5e-6, 1.75e-6))
-    plots.plot_step(runs, ["tt"], tmp_path / "step.png", edges=(1e-6, 4e-6))
+    plots.plot_step(runs, ["tt"], tmp_path / "step.png", edges=(1e-6, 3e-6, 5e-6))
     plots.plot_startup(runs, ["tt"], tmp_path / "startup.png")
     for name in ("settling", "step", "startup"):
         assert is_png(tmp_path / f"{name}.png"), name
