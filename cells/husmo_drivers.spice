@@ -2,10 +2,20 @@
 * husmo_drivers.spice         Bit drivers on the VG rail
 * ==============================================================================
 * GS follows B and GD follows not-B, both at VG level, so an on switch gets
-* exactly the ladder's gate voltage. The pull-down gates swing to VDD, and the
-* pull-up PMOS has its source and n-well on VG, so it sees VSG = VG for the
-* whole edge. Drive strength scales with the switch units that each bit
-* carries (B7 20, B6 10, B5 4, B4 to B0 1 per side).
+* exactly the ladder's gate voltage. Each output is pulled up from VG by an
+* NMOS pass device and a PMOS side by side, and pulled down by a long or
+* narrow NMOS, every gate at VDD level. The pass device starts each rise with
+* VGS = VDD, the same drive that the pull-down starts each fall with, so both
+* edges of a leg take about the same time at every corner. Near VG its VGS
+* falls to VDD - VG less its body effect, and the PMOS (source and n-well on
+* VG) completes the edge.
+*
+* The rise starts faster than the fall and ends slower, so a leg's two gates
+* cross at 0.6 to 0.8 of their swing in both directions and its new switch
+* is on before the old one turns off. Drive strength follows the switch units
+* that each bit carries (B7 20, B6 10, B5 4, B4 to B0 1 per side), with longer
+* channels where the width is at its 0.3 um minimum, so every bit switches in
+* step with B7.
 
 * ------------------------------------------------------------------------------
 * One bit
@@ -13,13 +23,13 @@
 * Diffusion areas and perimeters of multi-finger devices are shared-strip
 * estimates (0.29 um per side of each finger).
 .subckt husmo_drivers_bit B GS GD VG VDD VSS
-+ wup=7.5u nup=1 wdn=1u ndn=1 wbp=1u wbn=0.5u
++ wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u wbp=1u wbn=0.5u
 
 * input inverter, small load on the register
 xi1p bx B   VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xi1n bx B   VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 
-* complementary VDD-level pair; bb drives the GD leg, bn the GS leg
+* complementary VDD-level pair, bb high with B
 xi2p bb bx  VDD VDD sg13_lv_pmos w={wbp} l=0.13u as={wbp*0.48u} ad={wbp*0.48u}
 +    ps={2*wbp+0.96u} pd={2*wbp+0.96u}
 xi2n bb bx  VSS VSS sg13_lv_nmos w={wbn} l=0.13u as={wbn*0.48u} ad={wbn*0.48u}
@@ -29,35 +39,51 @@ xi3p bn bb  VDD VDD sg13_lv_pmos w={wbp} l=0.13u as={wbp*0.48u} ad={wbp*0.48u}
 xi3n bn bb  VSS VSS sg13_lv_nmos w={wbn} l=0.13u as={wbn*0.48u} ad={wbn*0.48u}
 +    ps={2*wbn+0.96u} pd={2*wbn+0.96u}
 
-* GS leg: pull-up sized for 1.8 uA/um at VSG 0.5 V (tt, L=0.5u tables)
+* GS leg: pass on bb, PMOS and pull-down on bn
+xgsa GS bb  VG  VSS sg13_lv_nmos w={wps} l={lps} as={wps*0.29u} ad={wps*0.29u}
++    ps={wps+0.58u} pd={wps+0.58u}
 xgsp GS bn  VG  VG  sg13_lv_pmos w={wup} l=0.5u ng={nup} as={wup*0.29u} ad={wup*0.29u}
 +    ps={wup+0.58u*nup} pd={wup+0.58u*nup}
-xgsn GS bn  VSS VSS sg13_lv_nmos w={wdn} l=0.5u ng={ndn} as={wdn*0.29u} ad={wdn*0.29u}
-+    ps={wdn+0.58u*ndn} pd={wdn+0.58u*ndn}
+xgsn GS bn  VSS VSS sg13_lv_nmos w={wdn} l={ldn} as={wdn*0.29u} ad={wdn*0.29u}
++    ps={wdn+0.58u} pd={wdn+0.58u}
 
-* GD leg
+* GD leg: pass on bn, PMOS and pull-down on bb
+xgda GD bn  VG  VSS sg13_lv_nmos w={wps} l={lps} as={wps*0.29u} ad={wps*0.29u}
++    ps={wps+0.58u} pd={wps+0.58u}
 xgdp GD bb  VG  VG  sg13_lv_pmos w={wup} l=0.5u ng={nup} as={wup*0.29u} ad={wup*0.29u}
 +    ps={wup+0.58u*nup} pd={wup+0.58u*nup}
-xgdn GD bb  VSS VSS sg13_lv_nmos w={wdn} l=0.5u ng={ndn} as={wdn*0.29u} ad={wdn*0.29u}
-+    ps={wdn+0.58u*ndn} pd={wdn+0.58u*ndn}
+xgdn GD bb  VSS VSS sg13_lv_nmos w={wdn} l={ldn} as={wdn*0.29u} ad={wdn*0.29u}
++    ps={wdn+0.58u} pd={wdn+0.58u}
 .ends husmo_drivers_bit
 
 * ------------------------------------------------------------------------------
 * Eight bits
 * ------------------------------------------------------------------------------
+* B7 is sized for 10 to 90 % edges of 8 to 16 ns into 20 units (about 12 pF)
+* with all bits switching, rise and fall within a factor of 1.5 at every
+* corner. Slower edges would cut the charge rate into SUM further but pass
+* 20 ns at fast_hot.
 .subckt husmo_drivers B7 B6 B5 B4 B3 B2 B1 B0
 + GS7 GS6 GS5 GS4 GS3 GS2 GS1 GS0 GD7 GD6 GD5 GD4 GD3 GD2 GD1 GD0 VG VDD VSS
 
-* B7: 20 units, about 12 pF, under 20 ns at VG 0.42 V (fast_hot)
-xb7 B7 GS7 GD7 VG VDD VSS husmo_drivers_bit wup=150u nup=10 wdn=20u ndn=4 wbp=8u wbn=4u
+* B7: 20 units
+xb7 B7 GS7 GD7 VG VDD VSS husmo_drivers_bit wup=12u  nup=2 wps=1.2u lps=0.5u wdn=0.6u ldn=0.5u
++   wbp=2u wbn=1u
 * B6: 10 units
-xb6 B6 GS6 GD6 VG VDD VSS husmo_drivers_bit wup=75u  nup=5  wdn=10u ndn=2 wbp=4u wbn=2u
+xb6 B6 GS6 GD6 VG VDD VSS husmo_drivers_bit wup=6u   nup=1 wps=0.6u lps=0.5u wdn=0.3u ldn=0.5u
++   wbp=1u wbn=0.5u
 * B5: 4 units
-xb5 B5 GS5 GD5 VG VDD VSS husmo_drivers_bit wup=30u  nup=2  wdn=4u  ndn=1 wbp=2u wbn=1u
+xb5 B5 GS5 GD5 VG VDD VSS husmo_drivers_bit wup=2.4u nup=1 wps=0.3u lps=0.6u wdn=0.3u ldn=1.3u
++   wbp=1u wbn=0.5u
 * B4 to B0: one unit each
-xb4 B4 GS4 GD4 VG VDD VSS husmo_drivers_bit wup=7.5u nup=1  wdn=1u  ndn=1 wbp=1u wbn=0.5u
-xb3 B3 GS3 GD3 VG VDD VSS husmo_drivers_bit wup=7.5u nup=1  wdn=1u  ndn=1 wbp=1u wbn=0.5u
-xb2 B2 GS2 GD2 VG VDD VSS husmo_drivers_bit wup=7.5u nup=1  wdn=1u  ndn=1 wbp=1u wbn=0.5u
-xb1 B1 GS1 GD1 VG VDD VSS husmo_drivers_bit wup=7.5u nup=1  wdn=1u  ndn=1 wbp=1u wbn=0.5u
-xb0 B0 GS0 GD0 VG VDD VSS husmo_drivers_bit wup=7.5u nup=1  wdn=1u  ndn=1 wbp=1u wbn=0.5u
+xb4 B4 GS4 GD4 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
++   wbp=1u wbn=0.5u
+xb3 B3 GS3 GD3 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
++   wbp=1u wbn=0.5u
+xb2 B2 GS2 GD2 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
++   wbp=1u wbn=0.5u
+xb1 B1 GS1 GD1 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
++   wbp=1u wbn=0.5u
+xb0 B0 GS0 GD0 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
++   wbp=1u wbn=0.5u
 .ends husmo_drivers
