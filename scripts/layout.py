@@ -17,16 +17,17 @@ DRIVER_L      = 0.5
 FIRST_PMOS_W  = 1.0
 FIRST_NMOS_W  = 0.5
 
-# bit: pull-up width and fingers, pull-down width and fingers, buffer PMOS, NMOS
+# bit: PMOS pull-up width and fingers, pass width and length, pull-down width
+# and length, buffer PMOS, NMOS
 BITS = {
-    7: (150.0, 10, 20.0, 4, 8.0, 4.0),
-    6: (75.0,   5, 10.0, 2, 4.0, 2.0),
-    5: (30.0,   2,  4.0, 1, 2.0, 1.0),
-    4: (7.5,    1,  1.0, 1, 1.0, 0.5),
-    3: (7.5,    1,  1.0, 1, 1.0, 0.5),
-    2: (7.5,    1,  1.0, 1, 1.0, 0.5),
-    1: (7.5,    1,  1.0, 1, 1.0, 0.5),
-    0: (7.5,    1,  1.0, 1, 1.0, 0.5),
+    7: (12.0, 2, 1.2, 0.5, 0.6, 0.5, 2.0, 1.0),
+    6: (6.0,  1, 0.6, 0.5, 0.3, 0.5, 1.0, 0.5),
+    5: (2.4,  1, 0.3, 0.6, 0.3, 1.3, 1.0, 0.5),
+    4: (0.6,  1, 0.3, 2.5, 0.3, 5.0, 1.0, 0.5),
+    3: (0.6,  1, 0.3, 2.5, 0.3, 5.0, 1.0, 0.5),
+    2: (0.6,  1, 0.3, 2.5, 0.3, 5.0, 1.0, 0.5),
+    1: (0.6,  1, 0.3, 2.5, 0.3, 5.0, 1.0, 0.5),
+    0: (0.6,  1, 0.3, 2.5, 0.3, 5.0, 1.0, 0.5),
 }
 
 # ------------------------------------------------------------------------------
@@ -527,15 +528,17 @@ def draw_drivers(name="husmo_drivers"):
     rows = [[], [], []]
     x = 2.0
     for bit in range(7, -1, -1):
-        wup, nup, wdn, ndn, wbp, wbn = BITS[bit]
+        wup, nup, wps, lps, wdn, ldn, wbp, wbn = BITS[bit]
         net = lambda node: f"b{bit}.{node}"
         B, GS, GD = f"B{bit}", f"GS{bit}", f"GD{bit}"
         parts = [
             [("xi1n", FIRST_NMOS_W, INVERTER_L, 1, net("bx"), B, "VSS"),
              ("xi2n", wbn, INVERTER_L, 1, net("bb"), net("bx"), "VSS"),
              ("xi3n", wbn, INVERTER_L, 1, net("bn"), net("bb"), "VSS"),
-             ("xgsn", wdn / ndn, DRIVER_L, ndn, GS, net("bn"), "VSS"),
-             ("xgdn", wdn / ndn, DRIVER_L, ndn, GD, net("bb"), "VSS")],
+             ("xgsa", wps, lps, 1, GS, net("bb"), "VG"),
+             ("xgsn", wdn, ldn, 1, GS, net("bn"), "VSS"),
+             ("xgdn", wdn, ldn, 1, GD, net("bb"), "VSS"),
+             ("xgda", wps, lps, 1, GD, net("bn"), "VG")],
             [("xi1p", FIRST_PMOS_W, INVERTER_L, 1, net("bx"), B, "VDD"),
              ("xi2p", wbp, INVERTER_L, 1, net("bb"), net("bx"), "VDD"),
              ("xi3p", wbp, INVERTER_L, 1, net("bn"), net("bb"), "VDD")],
