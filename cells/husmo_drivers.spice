@@ -23,7 +23,7 @@
 * Diffusion areas and perimeters of multi-finger devices are shared-strip
 * estimates (0.29 um per side of each finger).
 .subckt husmo_drivers_bit B GS GD VG VDD VSS
-+ wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u wbp=1u wbn=0.5u
++ wup=0.8u nup=1 wps=0.3u lps=1.5u wdn=0.3u ldn=3u wbp=1u wbn=0.5u
 
 * input inverter, small load on the register
 xi1p bx B   VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -59,31 +59,31 @@ xgdn GD bb  VSS VSS sg13_lv_nmos w={wdn} l={ldn} as={wdn*0.29u} ad={wdn*0.29u}
 * ------------------------------------------------------------------------------
 * Eight bits
 * ------------------------------------------------------------------------------
-* B7 is sized for 10 to 90 % edges of 8 to 16 ns into 20 units (about 12 pF)
-* with all bits switching, rise and fall within a factor of 1.5 at every
-* corner. Slower edges would cut the charge rate into SUM further but pass
-* 20 ns at fast_hot.
+* B7 is sized for 10 to 90 % edges of 5 to 10 ns into 20 units (about
+* 12 pF) with all bits switching, rise and fall within a factor of 1.35 at
+* every corner. The rise must also come within a few millivolts of the
+* drooping rail well inside 20 ns, which the PMOS sets at slow_cold.
 .subckt husmo_drivers B7 B6 B5 B4 B3 B2 B1 B0
 + GS7 GS6 GS5 GS4 GS3 GS2 GS1 GS0 GD7 GD6 GD5 GD4 GD3 GD2 GD1 GD0 VG VDD VSS
 
 * B7: 20 units
-xb7 B7 GS7 GD7 VG VDD VSS husmo_drivers_bit wup=12u  nup=2 wps=1.2u lps=0.5u wdn=0.6u ldn=0.5u
+xb7 B7 GS7 GD7 VG VDD VSS husmo_drivers_bit wup=15u  nup=3 wps=2u   lps=0.5u wdn=1u   ldn=0.5u
 +   wbp=2u wbn=1u
 * B6: 10 units
-xb6 B6 GS6 GD6 VG VDD VSS husmo_drivers_bit wup=6u   nup=1 wps=0.6u lps=0.5u wdn=0.3u ldn=0.5u
+xb6 B6 GS6 GD6 VG VDD VSS husmo_drivers_bit wup=7.5u nup=1 wps=1u   lps=0.5u wdn=0.5u ldn=0.5u
 +   wbp=1u wbn=0.5u
 * B5: 4 units
-xb5 B5 GS5 GD5 VG VDD VSS husmo_drivers_bit wup=2.4u nup=1 wps=0.3u lps=0.6u wdn=0.3u ldn=1.3u
+xb5 B5 GS5 GD5 VG VDD VSS husmo_drivers_bit wup=3u   nup=1 wps=0.4u lps=0.5u wdn=0.4u ldn=1u
 +   wbp=1u wbn=0.5u
 * B4 to B0: one unit each
-xb4 B4 GS4 GD4 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
+xb4 B4 GS4 GD4 VG VDD VSS husmo_drivers_bit wup=0.8u nup=1 wps=0.3u lps=1.5u wdn=0.3u ldn=3u
 +   wbp=1u wbn=0.5u
-xb3 B3 GS3 GD3 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
+xb3 B3 GS3 GD3 VG VDD VSS husmo_drivers_bit wup=0.8u nup=1 wps=0.3u lps=1.5u wdn=0.3u ldn=3u
 +   wbp=1u wbn=0.5u
-xb2 B2 GS2 GD2 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
+xb2 B2 GS2 GD2 VG VDD VSS husmo_drivers_bit wup=0.8u nup=1 wps=0.3u lps=1.5u wdn=0.3u ldn=3u
 +   wbp=1u wbn=0.5u
-xb1 B1 GS1 GD1 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
+xb1 B1 GS1 GD1 VG VDD VSS husmo_drivers_bit wup=0.8u nup=1 wps=0.3u lps=1.5u wdn=0.3u ldn=3u
 +   wbp=1u wbn=0.5u
-xb0 B0 GS0 GD0 VG VDD VSS husmo_drivers_bit wup=0.6u nup=1 wps=0.3u lps=2.5u wdn=0.3u ldn=5u
+xb0 B0 GS0 GD0 VG VDD VSS husmo_drivers_bit wup=0.8u nup=1 wps=0.3u lps=1.5u wdn=0.3u ldn=3u
 +   wbp=1u wbn=0.5u
 .ends husmo_drivers
