@@ -39,12 +39,12 @@ xmd3 G3 G G4 VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xmd4 G4 G G5 VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xmd5 G5 G G6 VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xmd6 G6 G VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+xcg  G   VSS  cap_cmim w=37u l=37u
 xmf  X   G DUMP VSS sg13_lv_nmos w=140u l=1u ng=14 as=40.6p ad=40.6p ps=148.12u pd=148.12u
 xsh  DUMP XG VDD VDD sg13_lv_pmos w=24u l=1u ng=6 as=6.96p ad=6.96p ps=27.48u pd=27.48u
 xcc  X   DUMP cap_cmim w=26u l=26u
 xrz  X   XZ   VDD rppd w=0.5u l=96u
 xcz  XZ  DUMP cap_cmim w=37u l=37u
-xcg  G   VSS  cap_cmim w=37u l=37u
 xkb0 KB   KB KM  VSS sg13_lv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xkb1 KM   KB VSS VSS sg13_lv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xmk0 DUMP KB KS  VSS sg13_lv_nmos w=22u l=2u ng=11 as=6.38p ad=6.38p ps=28.38u pd=28.38u
@@ -129,12 +129,14 @@ let iload_end_ua   = iload[last]*1e6
 let idr_ua         = idr[0]*1e6
 
 * a dead bias or a load that did not reach its end gives failing figures
+set dead = 0
 if iload_end_ua lt 24.5
-  let vdump_min_v    = 0
-  let vdump_span_mv  = 1000
-  let ifollow_min_ua = -1
+  set dead = 1
 end
 if idr_ua lt 0.05
+  set dead = 1
+end
+if $dead eq 1
   let vdump_min_v    = 0
   let vdump_span_mv  = 1000
   let ifollow_min_ua = -1
@@ -175,6 +177,14 @@ while step le 25
 end
 alter @iout[acmag] = 0
 alter @iload[dc] = 0
+
+* no load point measured, or a dead bias, gives a failing figure
+if $rout_at lt 0
+  set rout_min = -1
+end
+if $dead eq 1
+  set rout_min = -1
+end
 echo "rout_min_ohm = $rout_min"
 echo "rout_min_load_ua = $rout_at"
 

@@ -616,6 +616,67 @@ def rail(folder, args, figures):
             figures.add(f"crossover_c{code}_mhz", crossover * 1e-6)
 
 
+def dump_operating_point(table, loads):
+    """DUMP and the load current that the cut copy reached at each load, in V and A."""
+    load_ua = table.column("load_ua")
+    vdump = table.column("vdump")
+    current = table.column("iload_a")
+    points = {}
+    for load in loads:
+        rows = np.flatnonzero(np.abs(load_ua - load) < 1e-6)
+        if rows.size != 1:
+            raise PostError(f"{table.path}: {rows.size} rows for a load of {load} uA, expected one")
+        points[load] = (float(vdump[rows[0]]), float(current[rows[0]]))
+    return points
+
+
+def dumpref(folder, args, figures):
+    loads = args.loads
+    if len(set(loads)) != len(loads):
+        raise PostError("a load is listed twice")
+    points = dump_operating_point(read_table(folder / "dumpref_dc.dat"), loads)
+    tables = {load: read_table(folder / f"dumpref_l{load}.dat") for load in loads}
+
+    # Middlebrook's combination of the two injections at the shunt gate
+    margins = {}
+    gains = {}
+    for load, table in tables.items():
+        try:
+            gain = measure.double_injection(table.complex_column("tv"), table.complex_column("ti"))
+            result = measure.phase_margin(table.scale, gain)
+        except measure.MeasureError as error:
+            raise PostError(f"{table.path}: {error}") from None
+        gains[load] = abs(gain[0])
+        if result is None:
+            figures.note(f"load {load} uA: |T| stays below 1 at every frequency (|T| = {gains[load]:.3g} "
+                         f"at {table.scale[0]:.3g} Hz), so the stage has no loop to speak of")
+            margins[load] = (0.0, None)
+        else:
+            margins[load] = result
+
+    # liveness: the cut copy must carry its load and hold DUMP near its range
+    reasons = []
+    for load, (vdump, current) in points.items():
+        if abs(current - load * 1e-6) > 0.01 * load * 1e-6 + 0.05e-6:
+            reasons.append(f"load {load} uA: the load draws {current * 1e6:.4g} uA")
+        if not 0.05 <= vdump <= 0.5:
+            reasons.append(f"load {load} uA: DUMP is {vdump:.4g} V")
+    if reasons:
+        figures.dead("; ".join(reasons))
+        figures.add("phase_margin_deg", 0.0)
+        return
+
+    worst = min(loads, key=lambda load: margins[load][0])
+    figures.add("phase_margin_deg", margins[worst][0])
+    figures.add("phase_margin_worst_load_ua", worst)
+    for load in loads:
+        margin, crossover = margins[load]
+        figures.add(f"pm_l{load}_deg", margin)
+        figures.add(f"gain_l{load}_db", 20 * math.log10(max(gains[load], 1e-300)))
+        if crossover is not None:
+            figures.add(f"crossover_l{load}_mhz", crossover * 1e-6)
+
+
 # ------------------------------------------------------------------------------
 # Command line
 # ------------------------------------------------------------------------------
@@ -637,6 +698,14 @@ def code_list(text):
         if not 0 <= code < CODES:
             raise argparse.ArgumentTypeError(f"code {code} is outside 0 to {CODES - 1}")
     return codes
+
+
+def load_list(text):
+    loads = number_list(int)(text)
+    for load in loads:
+        if load < 0:
+            raise argparse.ArgumentTypeError(f"load {load} uA is negative")
+    return loads
 
 
 def edge_pair(text):
@@ -686,6 +755,10 @@ def parser():
     bench = benches.add_parser("rail", parents=[common])
     bench.add_argument("--codes", type=code_list, required=True)
     bench.set_defaults(handler=rail)
+
+    bench = benches.add_parser("dumpref", parents=[common])
+    bench.add_argument("--loads", type=load_list, required=True, help="dump loads in uA")
+    bench.set_defaults(handler=dumpref)
     return top
 
 
