@@ -41,9 +41,9 @@ xmd5 G5 G G6 VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xmd6 G6 G VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xcg  G   VSS  cap_cmim w=37u l=37u
 xmf  X   G DUMP VSS sg13_lv_nmos w=140u l=1u ng=14 as=40.6p ad=40.6p ps=148.12u pd=148.12u
-xsh  DUMP XG VDD VDD sg13_lv_pmos w=24u l=1u ng=6 as=6.96p ad=6.96p ps=27.48u pd=27.48u
-xcc  X   DUMP cap_cmim w=26u l=26u
-xrz  X   XZ   VDD rppd w=0.5u l=96u
+xsh  DUMP XG VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3 as=3.48p ad=3.48p ps=13.74u pd=13.74u
+xcc  X   DUMP cap_cmim w=22u l=22u
+xrz  X   XZ   VDD rppd w=0.5u l=144u
 xcz  XZ  DUMP cap_cmim w=37u l=37u
 xkb0 KB   KB KM  VSS sg13_lv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xkb1 KM   KB VSS VSS sg13_lv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
@@ -93,6 +93,7 @@ xgbc   vgc dumpc ibc_gb vdd 0 husmo_gatebias
 vmlc   dumpc loc 0
 iloadc loc 0 0
 xwdc   dumpc 0 cparasitic c=2p
+cldc   dumpc 0 0.75p
 
 * injection: vret senses the current into X, vinj drives the shunt gate
 vret xj xr 0
@@ -194,6 +195,11 @@ echo "rout_min_load_ua = $rout_at"
 save v(xj) v(xg) i(vret) i(vinj) v(dumpc) i(vmlc)
 foreach load 0 1 5 20 25
   alter @iloadc[dc] = {$load*1e-6}
+  let cladder = 0.75e-12 + 0.2e-12*$load
+  if $load gt 20
+    let cladder = 4.75e-12
+  end
+  alter cldc = $&cladder
   op
   let vdc = v(dumpc)
   let idc = i(vmlc)

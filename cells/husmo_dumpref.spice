@@ -46,16 +46,21 @@ xcg  G   VSS  cap_cmim w=37u l=37u
 * (0.20 V at slow_cold, 0.23 V at tt, 0.28 V at fast_hot).
 xmf  X   G DUMP VSS sg13_lv_nmos w=140u l=1u ng=14 as=40.6p ad=40.6p ps=148.12u pd=148.12u
 
-* shunt, 25 uA at VSG 0.6 V at slow_cold, so X stays above 0.5 V
-xsh  DUMP X VDD VDD sg13_lv_pmos w=24u l=1u ng=6 as=6.96p ad=6.96p ps=27.48u pd=27.48u
+* shunt, 25 uA at VSG 0.57 V at slow_cold, so X stays above 0.5 V; short, to
+* keep the gate small for the VG rail (see below)
+xsh  DUMP X VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3 as=3.48p ad=3.48p ps=13.74u pd=13.74u
 
-* Compensation. xcc, 1 pF from the shunt gate to its drain, makes the shunt
-* a diode above the crossover and holds the margin at high load. The 2 pF
-* behind 50 kOhm adds a zero near 1.5 MHz for zero load, where the DUMP pole
-* sits near the crossover. xrz has its body on VDD because with it on VSS the
-* operating point at slow_cold fails Newton, gmin and source stepping.
-xcc  X   DUMP cap_cmim w=26u l=26u
-xrz  X   XZ   VDD rppd w=0.5u l=96u
+* Compensation. xcc (0.75 pF) from the shunt gate to its drain makes the
+* shunt a diode above the crossover and holds the margin at high load, where
+* the ladder puts 7 pF on DUMP. The 2 pF behind 75 kOhm adds a zero near
+* 1 MHz for zero load, where the DUMP pole sits near the crossover. A larger
+* xcc or a smaller resistor slows the loop at high load, which then lets DUMP
+* follow VG through the ladder and costs the VG rail its margin at fast_hot
+* (49 degrees with 1 pF and 50 kOhm). xrz has its body on VDD because with
+* it on VSS the operating point at slow_cold fails Newton, gmin and source
+* stepping.
+xcc  X   DUMP cap_cmim w=22u l=22u
+xrz  X   XZ   VDD rppd w=0.5u l=144u
 xcz  XZ  DUMP cap_cmim w=37u l=37u
 
 * ------------------------------------------------------------------------------
