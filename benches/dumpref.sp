@@ -4,10 +4,10 @@ Husmo dump reference: DUMP, output resistance and loop gain over a 0 to 25 uA la
 * ==============================================================================
 * The DC rows and the output resistance come from the cell itself (xdut).
 * The loop gain comes from a second copy (xcut) with the shunt gate brought
-* out. Every path from DUMP back to DUMP (follower, Cc, the shunt's Cgd and
-* the follower's Cgs through G) ends on the gate of xsh, and xsh is the only
-* device that sources the dump share, so a break there sees the whole loop
-* once. The gate is loaded by Cgs and by Cgd to DUMP, so both a voltage and a
+* out. Every path by which DUMP steers the shunt (the follower, xcc, the lead
+* network and the follower's Cgs through G) runs through X to the gate of
+* xsh, and xsh is the only device that sources the dump share, so a break
+* there sees the whole loop once. The gate is loaded by Cgs and by Cgd to DUMP, so both a voltage and a
 * current are injected there. The deck writes dumpref_l<load>.dat
 * (frequency, complex Tv and Ti) and dumpref_dc.dat (load, DUMP, load
 * current), and husmo.post combines them as Middlebrook's loop gain.
@@ -93,6 +93,10 @@ xgbc   vgc dumpc ibc_gb vdd 0 husmo_gatebias
 vmlc   dumpc loc 0
 iloadc loc 0 0
 xwdc   dumpc 0 cparasitic c=2p
+
+* In the DAC the ladder's dump side and the OTA input put 2.75 pF on DUMP at
+* code 255 and 6.75 pF at code 0 (tt, 100 MHz). cldc tops up xwdc to that,
+* 0.2 pF per microampere of load, and stays at the code-0 value above 20 uA.
 cldc   dumpc 0 0.75p
 
 * injection: vret senses the current into X, vinj drives the shunt gate
