@@ -41,6 +41,14 @@ xmd5 G5 G G6 VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xmd6 G6 G VSS VSS sg13_lv_nmos w=1u l=0.5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xcg  G   VSS  cap_cmim w=37u l=37u
 xmf  X   G DUMP VSS sg13_lv_nmos w=140u l=1u ng=14 as=40.6p ad=40.6p ps=148.12u pd=148.12u
+xpu1 X   VSS PU1 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu2 PU1 VSS PU2 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu3 PU2 VSS PU3 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu4 PU3 VSS PU4 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu5 PU4 VSS PU5 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu6 PU5 VSS PU6 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu7 PU6 VSS PU7 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu8 PU7 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
 xsh  DUMP XG VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3 as=3.48p ad=3.48p ps=13.74u pd=13.74u
 xcc  X   DUMP cap_cmim w=22u l=22u
 xrz  X   XZ   VDD rppd w=0.5u l=144u

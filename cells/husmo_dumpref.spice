@@ -46,6 +46,18 @@ xcg  G   VSS  cap_cmim w=37u l=37u
 * (0.20 V at slow_cold, 0.23 V at tt, 0.28 V at fast_hot).
 xmf  X   G DUMP VSS sg13_lv_nmos w=140u l=1u ng=14 as=40.6p ad=40.6p ps=148.12u pd=148.12u
 
+* Shunt hold-off. With the bias core stalled nothing else holds X, and the
+* shunt would pull DUMP towards VDD and let the ladder work without a bias,
+* which hides the stall. Eight long devices in series give X 30 to 60 nA.
+xpu1 X   VSS PU1 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu2 PU1 VSS PU2 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu3 PU2 VSS PU3 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu4 PU3 VSS PU4 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu5 PU4 VSS PU5 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu6 PU5 VSS PU6 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu7 PU6 VSS PU7 VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+xpu8 PU7 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=1.26u
+
 * shunt, 25 uA at VSG 0.57 V at slow_cold, so X stays above 0.5 V; short, to
 * keep the gate small for the VG rail (see below)
 xsh  DUMP X VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3 as=3.48p ad=3.48p ps=13.74u pd=13.74u
