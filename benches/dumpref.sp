@@ -52,7 +52,7 @@ xpu8 PU7 VSS VDD VDD sg13_lv_pmos w=0.15u l=10u as=0.072p ad=0.072p ps=1.26u pd=
 xsh  DUMP XG VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3 as=3.48p ad=3.48p ps=13.74u pd=13.74u
 xcc  X   DUMP cap_cmim w=22u l=22u
 xrz  X   XZ   VDD rppd w=0.5u l=144u
-xcz  XZ  DUMP cap_cmim w=37u l=37u
+xcz  XZ  DUMP cap_cmim w=52u l=52u
 xkb0 KB   KB KM  VSS sg13_lv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xkb1 KM   KB VSS VSS sg13_lv_nmos w=2u l=2u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xmk0 DUMP KB KS  VSS sg13_lv_nmos w=22u l=2u ng=11 as=6.38p ad=6.38p ps=28.38u pd=28.38u

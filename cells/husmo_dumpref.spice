@@ -64,8 +64,10 @@ xsh  DUMP X VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3 as=3.48p ad=3.48p ps=13.74u p
 
 * Compensation. xcc (0.75 pF) from the shunt gate to its drain makes the
 * shunt a diode above the crossover and holds the margin at high load, where
-* the ladder puts 7 pF on DUMP. The 2 pF behind 75 kOhm adds a zero near
-* 1 MHz for zero load, where the DUMP pole sits near the crossover. A larger
+* the ladder puts 7 pF on DUMP. The 4 pF behind 75 kOhm adds a zero near
+* 0.5 MHz for zero load, where the DUMP pole sits near the crossover, and
+* keeps DUMP stiff at the OTA loop's crossover at code 255 (with 2 pF the OTA
+* loop keeps 53 degrees there at fast_hot, with an ideal DUMP 58). A larger
 * xcc or a smaller resistor slows the loop at high load, which then lets DUMP
 * follow VG through the ladder and costs the VG rail its margin at fast_hot
 * (49 degrees with 1 pF and 50 kOhm). xrz has its body on VDD because with
@@ -73,7 +75,7 @@ xsh  DUMP X VDD VDD sg13_lv_pmos w=12u l=0.5u ng=3 as=3.48p ad=3.48p ps=13.74u p
 * stepping.
 xcc  X   DUMP cap_cmim w=22u l=22u
 xrz  X   XZ   VDD rppd w=0.5u l=144u
-xcz  XZ  DUMP cap_cmim w=37u l=37u
+xcz  XZ  DUMP cap_cmim w=52u l=52u
 
 * ------------------------------------------------------------------------------
 * Keep-alive sink
