@@ -14,6 +14,11 @@ Husmo OTA: open-loop gain over the output range, UGF and supply current
 *   ugf_mhz           first unity-gain crossing at output 0.4 V, lower DUMP
 *                     level
 *   vos_sys_uv        input offset of the nominal circuit at that point
+*   bias_settle_us    time after IBIAS steps from 0 to 1 uA (ideal, 10 ns
+*                     edge) at which bias_sink, bias_out and bias_casc last
+*                     lie outside 1 % of their DC values, the worst of the
+*                     three; INN is held at its operating value meanwhile
+*   mirror_settle_us  the same for node mirror
 * The stress figures (gain_stress_db, vout_stress_min_v, idd_stress_ua) repeat
 * the sweep with an ideal IBIAS of 0.6 and 1.6 uA, the spread that the bias
 * can show over corners, at every corner.
@@ -50,6 +55,15 @@ vtgt tgt 0 0.4
 esrv serr 0 out tgt 1
 rsrv serr slow 1g
 csrv slow 0 1
+
+* INN pinned at its operating value, and an IBIAS step, for the settling run
+* only; both stay idle in every other analysis
+.param rpin   = 1e15
+.param vpin   = 0
+.param ibstep = 0
+rpin slow pin {rpin}
+vpin pin  0   {vpin}
+ibon ibias 0 pwl(0 0 0.1u 0 0.11u {ibstep})
 einn inn cm slow 0 1
 
 xdut inp inn out sum ibias vdd 0 husmo_ota
@@ -216,6 +230,54 @@ if abs($vout - 0.4) > 2m
   set broken = 1
 end
 
+* bias settling after IBIAS steps on
+alterparam ibias = 1u
+alterparam rsel = 1e15
+alterparam cmsel = 0
+reset
+alter vtgt dc = 0.4
+op
+let vslow = v(slow)
+let dc_sink = v(xdut.bias_sink)
+let dc_out = v(xdut.bias_out)
+let dc_casc = v(xdut.bias_casc)
+let dc_mirror = v(xdut.mirror)
+set vpin_level = "$&vslow"
+set sink_level = "$&dc_sink"
+set out_level = "$&dc_out"
+set casc_level = "$&dc_casc"
+set mirror_level = "$&dc_mirror"
+destroy all
+alterparam vpin = $vpin_level
+alterparam rpin = 1
+alterparam ibias = 0
+alterparam ibstep = 1u
+reset
+tran 2n 5u
+let off_sink = (abs(v(xdut.bias_sink) - $sink_level) gt 0.01*$sink_level) * time
+let off_out = (abs(v(xdut.bias_out) - $out_level) gt 0.01*$out_level) * time
+let off_casc = (abs(v(xdut.bias_casc) - $casc_level) gt 0.01*$casc_level) * time
+let off_mirror = (abs(v(xdut.mirror) - $mirror_level) gt 0.01*$mirror_level) * time
+let t_sink = (vecmax(off_sink) - 0.1u)*1e6
+let t_out = (vecmax(off_out) - 0.1u)*1e6
+let t_casc = (vecmax(off_casc) - 0.1u)*1e6
+let t_mirror = (vecmax(off_mirror) - 0.1u)*1e6
+let t_bias = t_sink
+if t_out > t_bias
+  let t_bias = t_out
+end
+if t_casc > t_bias
+  let t_bias = t_casc
+end
+set settle_bias = "$&t_bias"
+set settle_mirror = "$&t_mirror"
+echo "bias settling: sink $&t_sink us, out $&t_out us, casc $&t_casc us, mirror $&t_mirror us"
+destroy all
+alterparam ibstep = 0
+alterparam rpin = 1e15
+alterparam ibias = 0
+alterparam rsel = 1
+
 * a dead amplifier or a dead bias never passes
 if $main_idd < 0.5u
   set broken = 1
@@ -251,5 +313,7 @@ echo "vos_sys_uv = $vos_sys"
 echo "gain_stress_db = $stress_gain"
 echo "vout_stress_min_v = $stress_vmin"
 echo "idd_stress_ua = $&idd_stress_ua"
+echo "bias_settle_us = $settle_bias"
+echo "mirror_settle_us = $settle_mirror"
 .endc
 .end

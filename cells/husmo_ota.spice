@@ -4,33 +4,37 @@
 * Operating points are at tt with IBIAS = 1 uA; every bias current scales with
 * IBIAS. gm/ID figures are from the project's tables at tt.
 *
-* Input offset, worked by hand from device areas. Each group's VT sigma is
-* A_VT/sqrt(WL) per side, referred to the input by gm_group/gm_pair, with
-* gm_pair = 29 uS per side:
+* Every bias node is a diode at a microampere or more against a few picofarads,
+* and settles within 1 % in under 1 us after IBIAS steps on (ota bench,
+* bias_settle_us). No node has a start-up helper, so the circuit has one DC
+* state. Node mirror is a signal node and keeps its 14 pF: its pole-zero
+* doublet near 100 kHz, well under the loop crossover, is what the loop's phase
+* margin was set with, and it settles in 1.5 to 3 us.
 *
-*   group              area per side   sigma VT   weight   input sigma
-*   input pair         840 um2         76 uV      1        107 uV
-*   folded sinks       4960 um2        55 uV      0.64     51 uV
-*   mirror             576 um2         92 uV      0.33     43 uV
-*   cascodes           24 um2          796 uV     0.016    18 uV
-*   beta, all groups                                       9 uV
-*   total (sqrt 2 for the pair of sides included above)   128 uV
+* Input offset, worked by hand from device areas. A transistor group's VT
+* sigma is A_VT/sqrt(WL) per side, referred to the input by its weight; a
+* degenerated sink's weight is I_sink/(V_eff gm_pair), where V_eff is its
+* resistor drop plus ID/gm. gm_pair = 29 uS per side.
 *
-* The cascode weight is (gds_sink + gds_pair)/gm_pair, because a cascode VT
-* step moves the fold node.
+*   group                area per side   sigma        weight   input sigma
+*   input pair           840 um2         76 uV        1        107 uV
+*   folded sinks         320 um2         218 uV       0.21     64 uV
+*   sink resistors       2080 um2        0.033 %      -        19 uV
+*   mirror               576 um2         92 uV        0.17     22 uV
+*   cascodes             24 um2          796 uV       0.01     11 uV
+*   beta, all groups                                           9 uV
+*   total (sqrt 2 for the pair of sides included above)       129 uV
 *
-* The mirror's gate current, 0.2 % (tt) to 0.5 % (fast_hot) of its drain
-* current, flows into node mirror alone and shows as a systematic input offset
-* (about 30 uV at tt and 70 uV at fast_hot). At a fixed W/L it grows as L^2,
-* while the mirror's share of the random offset falls only as 1/L, which is
-* why the mirror is no longer than 24 um.
+* A resistor's mismatch moves its sink current by I_sink sigma_R V_R/V_eff.
+* The seeded mismatch run of the ota bench's offset reads about 140 uV over
+* 100 seeds at tt, against 139 uV for the previous OTA with 124 um sinks.
 
 .subckt husmo_ota INP INN OUT KEEP IBIAS VDD VSS
 
 * ------------------------------------------------------------------------------
 * Bias from IBIAS
 * ------------------------------------------------------------------------------
-* PMOS unit w=2u l=4u carries 0.5 uA at IC 5; the diode takes the 1 uA IBIAS
+* PMOS unit w=2u l=4u carries 0.5 uA; the diode takes the 1 uA IBIAS
 xb0_0   IBIAS    IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xb0_1   IBIAS    IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 * 1.75 uA to the tail; the cascode bias branch adds 0.25 uA there, 2 uA in all
@@ -38,115 +42,67 @@ xtail0  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0
 xtail1  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xtail2  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xtail3  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 0.4 uA into one sink column, 0.25 uA to the cascode bias, 0.15 uA to the
-* output sink diode
-xbsink  bias_sink IBIAS        VDD      VDD  sg13_lv_pmos w=1.6u l=4u as=0.768p ad=0.768p ps=4.16u pd=4.16u
+* 1 uA to the sink diode, 0.25 uA to the cascode bias, 0.125 uA each to the
+* output sink diode and the floor reference
+xbsink0 bias_sink IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xbsink1 bias_sink IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xbcasc  bias_casc IBIAS        VDD      VDD  sg13_lv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xbout   bias_out IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* sink diode, one column of the folded sinks
-xdsink  bias_sink bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+xbfl    floor_g  IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u
+* Sink diode in strong inversion, so that it sits about 0.2 V above the
+* weakly inverted sinks and drives their 2 pF at 1 uA.
+xdsink  bias_sink bias_sink    VSS      VSS  sg13_lv_nmos w=1u l=5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 * The cascode bias is referred to the tail, so the fold nodes sit a few UT
-* under the pair's sources at every corner and input level. The diode runs at
-* about 1/40 of the cascodes' current density, which puts the folds about
-* 0.15 V under the tail at tt; its current joins the tail current.
-xdcasc0 bias_casc bias_casc    tail     VSS  sg13_lv_nmos w=9.6u l=2u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xdcasc1 bias_casc bias_casc    tail     VSS  sg13_lv_nmos w=9.6u l=2u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-xdcasc2 bias_casc bias_casc    tail     VSS  sg13_lv_nmos w=9.6u l=2u as=4.608p ad=4.608p ps=20.16u pd=20.16u
-* output sink diode, weak inversion so the output reaches 0.1 V (IC 0.5)
-xdout   bias_out bias_out     VSS      VSS  sg13_lv_nmos w=5u l=16u as=2.4p ad=2.4p ps=10.96u pd=10.96u
+* under the pair's sources at every corner and input level (0.47 V at tt,
+* 0.52 V at slow_cold, 0.40 V at fast_hot). Fewer diode fingers lift the
+* folds and squeeze the cascodes under node mirror at slow_cold; more lower
+* them into the sink resistors' drop at fast_hot.
+xdcasc  bias_casc bias_casc    tail     VSS  sg13_lv_nmos w=38.4u l=2u ng=4 as=9.216p ad=9.216p ps=42.24u pd=42.24u
+* output sink diode, weak inversion so the output reaches 0.1 V
+xdout   bias_out bias_out     VSS      VSS  sg13_lv_nmos w=1.25u l=4u as=0.6p ad=0.6p ps=3.46u pd=3.46u
 
 * ------------------------------------------------------------------------------
 * Input pair
 * ------------------------------------------------------------------------------
-* 28 fingers of 10u x 3u per side, 840 um2 for matching, 1 uA per side at
-* IC 0.05 (gm/ID 29, L=3u tables). Fingers stay at 10 um, because the model's
-* threshold rises with finger width beyond that. The n-well sits on VDD: its
-* body effect lifts the tail by 0.1 to 0.15 V, which the fold nodes need at
-* fast_hot. Drains and sources are shared between neighbouring fingers.
-* The input adds about 1.9 pF to SUM.
-xm1_00  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_01  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_02  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_03  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_04  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_05  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_06  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_07  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_08  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_09  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_10  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_11  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_12  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_13  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_14  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_15  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_16  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_17  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_18  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_19  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_20  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_21  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_22  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_23  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_24  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_25  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_26  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm1_27  fold_p   INP          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_00  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_01  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_02  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_03  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_04  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_05  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_06  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_07  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_08  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_09  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_10  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_11  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_12  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_13  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_14  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_15  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_16  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_17  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_18  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_19  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_20  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_21  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_22  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_23  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_24  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_25  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_26  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
-xm2_27  fold_n   INN          tail     VDD  sg13_lv_pmos w=10u l=3u as=2.4p ad=2.4p ps=10.48u pd=10.48u
+* 28 fingers of 10u x 3u per side in four devices, 840 um2, 1 uA per side at
+* IC 0.05 (gm/ID 29). Fingers stay at 10 um, because the model's threshold
+* rises with finger width beyond that. The n-well sits on VDD: its body
+* effect lifts the tail by 0.1 to 0.15 V, which the fold nodes need at
+* fast_hot. The input adds about 1.9 pF to SUM. A longer pair (L = 6u) cut
+* the offset to 123 uV but cost 10 degrees of loop margin at fast_hot.
+xm1_0   fold_p   INP          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8p ad=16.8p ps=73.36u pd=73.36u
+xm1_1   fold_p   INP          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8p ad=16.8p ps=73.36u pd=73.36u
+xm1_2   fold_p   INP          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8p ad=16.8p ps=73.36u pd=73.36u
+xm1_3   fold_p   INP          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8p ad=16.8p ps=73.36u pd=73.36u
+xm2_0   fold_n   INN          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8p ad=16.8p ps=73.36u pd=73.36u
+xm2_1   fold_n   INN          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8p ad=16.8p ps=73.36u pd=73.36u
+xm2_2   fold_n   INN          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8p ad=16.8p ps=73.36u pd=73.36u
+xm2_3   fold_n   INN          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8p ad=16.8p ps=73.36u pd=73.36u
 
 * ------------------------------------------------------------------------------
 * Folded sinks
 * ------------------------------------------------------------------------------
-* Four columns of 10u x 124u per side carry 1.78 uA at IC 6 to 7 (gm/ID
-* 10.5, L=5u tables). The long channel holds their share of the offset to
-* 51 uV, and this IC keeps them saturated under the fold node at fast_hot.
-xm3_0   fold_p   bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm3_1   fold_p   bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm3_2   fold_p   bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm3_3   fold_p   bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm4_0   fold_n   bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm4_1   fold_n   bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm4_2   fold_n   bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm4_3   fold_n   bias_sink    VSS      VSS  sg13_lv_nmos w=10u l=124u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+* 40u x 8u in weak inversion over 135 kOhm of rppd, 1.47 uA and a 0.2 V drop
+* at tt. The resistor takes most of the matching: V_eff is 0.24 V against
+* 0.05 V for a bare sink, so 320 um2 per side matches as well as the 4960 um2
+* of the bare 124 um sinks before, with a fiftieth of their gate charge. The
+* drop grows to 0.25 V at fast_hot, where it leaves the sinks 0.14 V.
+xm3     fold_p   bias_sink    src_p    VSS  sg13_lv_nmos w=40u l=8u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+xr3a    src_p    deg_p        VSS      rppd w=2u l=520u
+xr3b    deg_p    VSS          VSS      rppd w=2u l=520u
+xm4     fold_n   bias_sink    src_n    VSS  sg13_lv_nmos w=40u l=8u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
+xr4a    src_n    deg_n        VSS      rppd w=2u l=520u
+xr4b    deg_n    VSS          VSS      rppd w=2u l=520u
 
 * ------------------------------------------------------------------------------
 * Cascodes and mirror
 * ------------------------------------------------------------------------------
-* cascodes, 0.76 uA at IC 1.5 (gm/ID 19, L=5u tables); L=6u for their drain
-* resistance, which sets the first-stage gain at fast_hot, against the
-* capacitance they add to the fold nodes
+* cascodes, 0.35 uA at tt; their current sets the fold pole
 xm5     out1     bias_casc    fold_p   VSS  sg13_lv_nmos w=4u l=6u as=1.92p ad=1.92p ps=8.96u pd=8.96u
 xm6     mirror   bias_casc    fold_n   VSS  sg13_lv_nmos w=4u l=6u as=1.92p ad=1.92p ps=8.96u pd=8.96u
-* Mirror of five 4.8u x 24u fingers per side at IC 4 (gm/ID 12.4, L=5u
-* tables). Its 14 pF on node mirror puts the mirror pole near 100 kHz, so the
-* pole-zero doublet it makes sits well under the loop crossover.
+* Mirror of five 4.8u x 24u fingers per side. Its 14 pF on node mirror puts
+* the mirror pole near 100 kHz, so the pole-zero doublet it makes sits well
+* under the loop crossover.
 xm7_0   out1     mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
 xm7_1   out1     mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
 xm7_2   out1     mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p ad=2.304p ps=10.56u pd=10.56u
@@ -161,69 +117,52 @@ xm8_4   mirror   mirror       VDD      VDD  sg13_lv_pmos w=4.8u l=24u as=2.304p 
 * ------------------------------------------------------------------------------
 * Output stage
 * ------------------------------------------------------------------------------
-* Common source, 4.4 uA in two fingers. Its pole, with CFF and the MC gate as
-* load, sits several times above the loop crossover. The finger width sets
-* where out1 sits against node mirror, and so the systematic offset: 3 um
-* keeps SUM - DUMP within 50 uV at the three corners, where 5 um gave 95 uV
-* at slow_cold.
+* Common source in three fingers. At OUT = 0.1 V and fast_hot the sink's
+* drain conductance limits the gain, so more gm/ID here buys the last dB;
+* out1 then sits within 20 mV of node mirror at every corner.
 xm11_0  OUT      out1         VDD      VDD  sg13_lv_pmos w=3u l=1u as=1.44p ad=1.44p ps=6.96u pd=6.96u
 xm11_1  OUT      out1         VDD      VDD  sg13_lv_pmos w=3u l=1u as=1.44p ad=1.44p ps=6.96u pd=6.96u
-* sink, 18 times the output diode; L=16u lowers its drain conductance, so the
-* supply current moves less with OUT
-xm12_0  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm12_1  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm12_2  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm12_3  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm12_4  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm12_5  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm12_6  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm12_7  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xm12_8  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=10u l=16u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-* Miller compensation, Cc about 1.6 pF and Rz about 94 kOhm. Cc sets the
-* loop crossover near 1.2 MHz at midscale, where the SUM pole of MC against
-* the ladder costs 15 to 25 degrees. The zero of Rz, about 1 MHz in the left
-* half plane, returns that phase. Above it the OTA gain flattens near
-* gm_pair Rz, which the loop, scaled by MC and CFF, keeps under 0 dB at every
-* code and corner; a larger Rz lifts that plateau through 0 dB at slow_cold.
-* Cc also limits the slew of VC after a large code step (first-stage current
-* over Cc). At 2 pF the step from code 0 to 255 was still 7.8 LSB off after
-* 2 us at fast_hot, and at 1.4 pF the margin there fell to 55 degrees.
-xrz      out1     comp         VSS      rppd w=0.5u l=180u
+xm11_2  OUT      out1         VDD      VDD  sg13_lv_pmos w=3u l=1u as=1.44p ad=1.44p ps=6.96u pd=6.96u
+* Sink, 18 times the output diode. L = 4u keeps bias_out at 0.6 pF; at
+* L = 16u its 8 pF on the diode took 4 us to settle.
+xm12_0  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+xm12_1  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+xm12_2  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+xm12_3  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+xm12_4  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+xm12_5  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+xm12_6  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+xm12_7  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+xm12_8  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
+* Miller compensation, Cc about 1.6 pF and Rz about 125 kOhm. Cc sets the
+* loop crossover near 1.1 MHz at midscale; the zero of Rz, in the left half
+* plane, returns the phase that the SUM pole takes. Above it the OTA gain
+* flattens near gm_pair Rz, a shelf a few dB under 0 dB at slow_cold and
+* midscale; Rz is held there.
+xrz      out1     comp         VSS      rppd w=0.5u l=240u
 xcc      comp     OUT          cap_cmim w=33u l=33u
+
+* ------------------------------------------------------------------------------
+* VC floor
+* ------------------------------------------------------------------------------
+* A clamp follower sources current into OUT when OUT falls under the floor
+* reference, but only while the output PMOS is starved (under about a quarter
+* of its current), as it is when the loop is driven hard down. In any linear
+* state the switch is open and the clamp draws nothing, so it adds no offset
+* and no load at DC. The floor must stay under 0.1 V at fast_hot, where it
+* is highest: above the OTA's lowest specified output it would make a second
+* DC state with the output PMOS off.
+xfs     starve   out1         VDD      VDD  sg13_lv_pmos w=1.8u l=1u as=0.864p ad=0.864p ps=4.56u pd=4.56u
+xfn     starve   bias_out     VSS      VSS  sg13_lv_nmos w=1.25u l=4u as=0.6p ad=0.6p ps=3.46u pd=3.46u
+xfw     clamp_d  starve       VDD      VDD  sg13_lv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
+xfc     clamp_d  floor_g      OUT      VSS  sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=14.4p ps=64.8u pd=64.8u
+xfr     floor_g  floor_g      VSS      VSS  sg13_lv_nmos w=3u l=2u as=1.44p ad=1.44p ps=6.96u pd=6.96u
 
 * ------------------------------------------------------------------------------
 * Keep-alive sink
 * ------------------------------------------------------------------------------
-* About 30 nA (0.4 LSB) from SUM, a copy of the output sink diode at the same
-* width and ten times its length, so that its share holds over corners (29 to
-* 33 nA). A series stack of diode copies was tried and its inner nodes upset
-* the operating point at -40 C. MC conducts at code 0 as well, the loop stays
-* closed there, and VC sits near 0.28 V instead of railing. Every code reads
-* 0.4 LSB high, which leaves the endpoint INL and DNL as they are.
-xkeep   KEEP     bias_out     VSS      VSS  sg13_lv_nmos w=5u l=160u as=2.4p ad=2.4p ps=10.96u pd=10.96u
-
-* ------------------------------------------------------------------------------
-* Start-up
-* ------------------------------------------------------------------------------
-* The sink gates carry about 140 pF and the mirror gates about 14 pF, which
-* the bias diodes alone charge in some 80 us. The kick's sense outruns its
-* pull-up by only 1.08 times at slow_cold (1.6 at tt, 2.1 at fast_hot), so at
-* -40 C the kick stays partly on and feeds about 16 nA into bias_sink.
-*
-* sink bias kick, 2 uA while bias_sink is low
-xkick0  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xkick1  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xkick2  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xkick3  kick     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xkicks  kick     kick_en      bias_sink VSS  sg13_lv_nmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-* kick_en falls once the 1u x 25u sense device outruns the 62 nA pull-up,
-* a few tens of millivolts under the final bias_sink
-xkickp  kick_en  IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xkickn  kick_en  bias_sink    VSS      VSS  sg13_lv_nmos w=1u l=25u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* mirror pull-down, 2 uA while node mirror is within about 0.35 V of VDD
-xpulls  pull_en  mirror       VDD      VDD  sg13_lv_pmos w=0.5u l=5u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xpullp  pull_en  bias_out     VSS      VSS  sg13_lv_nmos w=0.6u l=8u as=0.288p ad=0.288p ps=2.16u pd=2.16u
-xpullw  pull     pull_en      mirror   VDD  sg13_lv_pmos w=2u l=1u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xpull0  pull     bias_out     VSS      VSS  sg13_lv_nmos w=10u l=4u as=4.8p ad=4.8p ps=20.96u pd=20.96u
-xpull1  pull     bias_out     VSS      VSS  sg13_lv_nmos w=10u l=4u as=4.8p ad=4.8p ps=20.96u pd=20.96u
+* About 30 nA (0.4 LSB) from SUM, a fifth of the output sink diode. MC
+* conducts at code 0 as well, the loop stays closed there, and every code
+* reads 0.4 LSB high, which leaves the endpoint INL and DNL as they are.
+xkeep   KEEP     bias_out     VSS      VSS  sg13_lv_nmos w=0.5u l=8u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 .ends husmo_ota
