@@ -42,13 +42,12 @@ xtail0  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0
 xtail1  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xtail2  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xtail3  tail     IBIAS        VDD      VDD  sg13_lv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-* 1 uA to the sink diode, 0.25 uA to the cascode bias, 0.125 uA each to the
-* output sink diode and the floor reference
+* 1 uA to the sink diode, 0.25 uA to the cascode bias, 0.125 uA to the output
+* sink diode
 xbsink0 bias_sink IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xbsink1 bias_sink IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xbcasc  bias_casc IBIAS        VDD      VDD  sg13_lv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xbout   bias_out IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-xbfl    floor_g  IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * Sink diode in strong inversion, so that it sits about 0.2 V above the
 * weakly inverted sinks and drives their 2 pF at 1 uA.
 xdsink  bias_sink bias_sink    VSS      VSS  sg13_lv_nmos w=1u l=5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
@@ -141,22 +140,6 @@ xm12_8  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=
 * midscale; Rz is held there.
 xrz      out1     comp         VSS      rppd w=0.5u l=240u
 xcc      comp     OUT          cap_cmim w=33u l=33u
-
-* ------------------------------------------------------------------------------
-* VC floor
-* ------------------------------------------------------------------------------
-* A clamp follower sources current into OUT when OUT falls under the floor
-* reference, but only while the output PMOS is starved (under about a quarter
-* of its current), as it is when the loop is driven hard down. In any linear
-* state the switch is open and the clamp draws nothing, so it adds no offset
-* and no load at DC. The floor must stay under 0.1 V at fast_hot, where it
-* is highest: above the OTA's lowest specified output it would make a second
-* DC state with the output PMOS off.
-xfs     starve   out1         VDD      VDD  sg13_lv_pmos w=1.8u l=1u as=0.864p ad=0.864p ps=4.56u pd=4.56u
-xfn     starve   bias_out     VSS      VSS  sg13_lv_nmos w=1.25u l=4u as=0.6p ad=0.6p ps=3.46u pd=3.46u
-xfw     clamp_d  starve       VDD      VDD  sg13_lv_pmos w=2u l=0.5u as=0.96p ad=0.96p ps=4.96u pd=4.96u
-xfc     clamp_d  floor_g      OUT      VSS  sg13_lv_nmos w=60u l=1u ng=6 as=14.4p ad=14.4p ps=64.8u pd=64.8u
-xfr     floor_g  floor_g      VSS      VSS  sg13_lv_nmos w=3u l=2u as=1.44p ad=1.44p ps=6.96u pd=6.96u
 
 * ------------------------------------------------------------------------------
 * Keep-alive sink
