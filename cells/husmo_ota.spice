@@ -49,7 +49,7 @@ xbsink1 bias_sink IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=
 xbcasc  bias_casc IBIAS        VDD      VDD  sg13_lv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xbout   bias_out IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u
 * Sink diode in strong inversion, so that it sits about 0.2 V above the
-* weakly inverted sinks and drives their 2 pF at 1 uA.
+* weakly inverted sinks and charges their gates at 1 uA.
 xdsink  bias_sink bias_sink    VSS      VSS  sg13_lv_nmos w=1u l=5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 * The cascode bias is referred to the tail, so the fold nodes sit a few UT
 * under the pair's sources at every corner and input level (0.47 V at tt,
@@ -83,9 +83,10 @@ xm2_3   fold_n   INN          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8
 * ------------------------------------------------------------------------------
 * 40u x 8u in weak inversion over 135 kOhm of rppd, 1.47 uA and a 0.2 V drop
 * at tt. The resistor takes most of the matching: V_eff is 0.24 V against
-* 0.05 V for a bare sink, so 320 um2 per side matches as well as the 4960 um2
-* of the bare 124 um sinks before, with a fiftieth of their gate charge. The
-* drop grows to 0.25 V at fast_hot, where it leaves the sinks 0.14 V.
+* 0.05 V for a bare sink, so 320 um2 per side matches nearly as well as the
+* 4960 um2 of the bare 124 um sinks before, with a seventeenth of the gate
+* area on bias_sink. The drop grows to 0.25 V at fast_hot, where it leaves
+* the sinks 0.14 V.
 xm3     fold_p   bias_sink    src_p    VSS  sg13_lv_nmos w=40u l=8u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
 xr3a    src_p    deg_p        VSS      rppd w=2u l=520u
 xr3b    deg_p    VSS          VSS      rppd w=2u l=520u
@@ -134,10 +135,12 @@ xm12_6  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=
 xm12_7  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
 xm12_8  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
 * Miller compensation, Cc about 1.6 pF and Rz about 125 kOhm. Cc sets the
-* loop crossover near 1.1 MHz at midscale; the zero of Rz, in the left half
-* plane, returns the phase that the SUM pole takes. Above it the OTA gain
-* flattens near gm_pair Rz, a shelf a few dB under 0 dB at slow_cold and
-* midscale; Rz is held there.
+* loop crossover near 1.2 to 1.7 MHz at midscale; the zero of Rz, in the left
+* half plane, returns the phase that the SUM pole takes, and raising Rz from
+* 94 kOhm took the fast_hot margin from 54 to 64 degrees. Above the zero the
+* OTA gain flattens near gm_pair Rz. At slow_cold and midscale that shelf
+* sits near 0 dB and the loop crosses over at its end (3 MHz, 60 degrees),
+* so Rz must not grow further.
 xrz      out1     comp         VSS      rppd w=0.5u l=240u
 xcc      comp     OUT          cap_cmim w=33u l=33u
 
