@@ -134,14 +134,14 @@ xm12_5  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=
 xm12_6  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
 xm12_7  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
 xm12_8  OUT      bias_out     VSS      VSS  sg13_lv_nmos w=2.5u l=4u as=1.2p ad=1.2p ps=5.96u pd=5.96u
-* Miller compensation, Cc about 1.6 pF and Rz about 125 kOhm. Cc sets the
+* Miller compensation, Cc about 1.6 pF and Rz about 109 kOhm. Cc sets the
 * loop crossover near 1.2 to 1.7 MHz at midscale; the zero of Rz, in the left
 * half plane, returns the phase that the SUM pole takes, and raising Rz from
-* 94 kOhm took the fast_hot margin from 54 to 64 degrees. Above the zero the
-* OTA gain flattens near gm_pair Rz. At slow_cold and midscale that shelf
-* sits near 0 dB and the loop crosses over at its end (3 MHz, 60 degrees),
-* so Rz must not grow further.
-xrz      out1     comp         VSS      rppd w=0.5u l=240u
+* 94 kOhm took the fast_hot margin from 54 to 62 degrees. Above the zero the
+* OTA gain flattens near gm_pair Rz, a shelf near 0 dB at slow_cold and
+* midscale. At 125 kOhm the whole circuit's first operating point in the
+* start-up bench at slow_cold failed every homotopy, so Rz stays here.
+xrz      out1     comp         VSS      rppd w=0.5u l=210u
 xcc      comp     OUT          cap_cmim w=33u l=33u
 
 * ------------------------------------------------------------------------------
