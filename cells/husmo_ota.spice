@@ -26,8 +26,10 @@
 *   total (sqrt 2 for the pair of sides included above)       129 uV
 *
 * A resistor's mismatch moves its sink current by I_sink sigma_R V_R/V_eff.
-* The seeded mismatch run of the ota bench's offset reads about 140 uV over
-* 100 seeds at tt, against 139 uV for the previous OTA with 124 um sinks.
+* The seeded mismatch run of the ota bench's offset at tt reads 145 uV over
+* seeds 1 to 100 (149 uV over seeds 1 to 30), so the kit's draws run about
+* 12 % above this table; the previous OTA with 124 um sinks read 139 uV
+* (125 uV) on the same seeds.
 
 .subckt husmo_ota INP INN OUT KEEP IBIAS VDD VSS
 
