@@ -8,9 +8,19 @@ import sys
 from pathlib import Path
 
 CODES = tuple(range(255, -1, -1))
-HOLD  = 2e-6
+STEP  = 2e-6
 EDGE  = 1e-9
 TMAX  = 20e-9
+
+# At -40 C the codes under 16 settle slowly, because MC carries so little
+# current there; 2 us left code 0 0.055 LSB short, 6 us within 0.003 LSB.
+SLOW_CODES = 16
+SLOW_HOLD  = 3
+
+
+def steps(code):
+    """Hold of a code in grid steps of STEP."""
+    return SLOW_HOLD if code < SLOW_CODES else 1
 
 HEAD = """Husmo staircase: all 256 codes in one transient, read at the end of each hold
 * ==============================================================================
@@ -20,9 +30,9 @@ HEAD = """Husmo staircase: all 256 codes in one transient, read at the end of ea
 *
 * At -40 C nearly every code step of a DC sweep needs gmin stepping, which
 * makes the sweep run for tens of minutes. The same transfer is taken here as
-* a transient staircase instead: every code is held for {hold_us:g} us, and the
-* values at the end of each hold, just before the next edge, are written out
-* as if they came from a DC sweep. At tt the transfer agrees with the DC sweep
+* a transient staircase instead: every code is held for {hold_us:g} us ({slow_us:g} us
+* under code {slow_codes}), and the values at the end of each hold, just before
+* the next edge, are written out as if they came from a DC sweep. At tt the transfer agrees with the DC sweep
 * of benches/linearity.sp within 0.01 LSB (doc/failures.rst 2.13).
 .include cells/husmo.spice
 
@@ -55,38 +65,61 @@ set wr_singlescale
 set wr_vecnames
 save v(level) i(vout) i(vrefm) v(xdut.vc) v(xdut.sum) v(xdut.dump) v(ref) v(supply)
 
-* The step of the output grid is one hold, so linearize leaves the value at
-* each edge, the end of the hold before it. The first point is the
-* operating point and is dropped, and the rest move to a plot of their own
-* whose scale is the point number.
-tran {hold:g} {stop:g} 0 {tmax:g}
+* The output grid steps by {step:g} s, and every hold ends on it, so
+* linearize leaves the value at each edge, the end of the hold before it.
+* The values at the ends of the holds move to a plot of their own whose
+* scale is the point number.
+tran {step:g} {stop:g} 0 {tmax:g}
 linearize v(level) i(vout) i(vrefm) v(xdut.vc) v(xdut.sum) v(xdut.dump) v(ref) v(supply)
-let last = length(v(level)) - 1
-set last = "$&last"
 set staircase = $curplot
 setplot new
-let point = vector($last)
+compose ends values {ends}
+let count = length(ends)
+let point = vector(count)
 setscale point
-let code  = {{$staircase}}.level[1,$last]
-let iout  = -{{$staircase}}.vout#branch[1,$last]
-let iref  = {{$staircase}}.vrefm#branch[1,$last]
-let vc    = {{$staircase}}.xdut.vc[1,$last]
-let vsum  = {{$staircase}}.xdut.sum[1,$last]
-let vdump = {{$staircase}}.xdut.dump[1,$last]
-let viref = {{$staircase}}.ref[1,$last]
-let vdd   = {{$staircase}}.supply[1,$last]
+let code  = point
+let iout  = point
+let iref  = point
+let vc    = point
+let vsum  = point
+let vdump = point
+let viref = point
+let vdd   = point
+let index = 0
+while index < count
+  let at = ends[index]
+  let code[index]  = {{$staircase}}.level[at]
+  let iout[index]  = -{{$staircase}}.vout#branch[at]
+  let iref[index]  = {{$staircase}}.vrefm#branch[at]
+  let vc[index]    = {{$staircase}}.xdut.vc[at]
+  let vsum[index]  = {{$staircase}}.xdut.sum[at]
+  let vdump[index] = {{$staircase}}.xdut.dump[at]
+  let viref[index] = {{$staircase}}.ref[at]
+  let vdd[index]   = {{$staircase}}.supply[at]
+  let index = index + 1
+end
 wrdata linearity.dat code iout vc vsum vdump viref vdd iref
 .endc
 .end
 """
 
 
+def ends():
+    """Grid index of the end of each code's hold, in code order of CODES."""
+    total, marks = 0, []
+    for code in CODES:
+        total += steps(code)
+        marks.append(total)
+    return marks
+
+
 def pwl(levels):
-    """PWL points: each level held for HOLD, a change to the next taking EDGE."""
+    """PWL points: each level held to the end of its code's hold, a change taking EDGE."""
     points = [f"0 {levels[0]}"]
+    marks = ends()
     for index in range(1, len(levels)):
         if levels[index] != levels[index - 1]:
-            start = index * HOLD
+            start = marks[index - 1] * STEP
             points.append(f"{start:.6g} {levels[index - 1]} {start + EDGE:.6g} {levels[index]}")
     return " ".join(points)
 
@@ -107,21 +140,22 @@ def wrapped(name, nodes, points):
 
 
 def deck():
-    stop = len(CODES) * HOLD
-    parts = [HEAD.format(hold_us=HOLD * 1e6)]
+    stop = ends()[-1] * STEP
+    parts = [HEAD.format(hold_us=STEP * 1e6, slow_us=SLOW_HOLD * STEP * 1e6, slow_codes=SLOW_CODES)]
     parts.append(wrapped("vcode", "level 0", pwl(CODES)))
     for bit in range(7, -1, -1):
         levels = [f"{{lvl({(code >> bit) & 1})}}" for code in CODES]
         parts.append(wrapped(f"vb{bit}", f"b{bit}s 0", pwl(levels)))
     parts.append("\n".join(f"rb{bit} b{bit}s b{bit} {{rbit}}" for bit in range(7, -1, -1)))
-    parts.append(TAIL.format(hold=HOLD, stop=stop, tmax=TMAX))
+    marks = " ".join(str(mark) for mark in ends())
+    parts.append(TAIL.format(step=STEP, stop=stop, tmax=TMAX, ends=marks))
     return "\n".join(parts)
 
 
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else Path(__file__).resolve().parent.parent / "benches" / "staircase.sp"
     out.write_text(deck())
-    print(f"staircase_deck: wrote {out}, {len(CODES)} codes, {HOLD * 1e6:g} us holds")
+    print(f"staircase_deck: wrote {out}, {len(CODES)} codes over {ends()[-1] * STEP * 1e6:g} us")
     return 0
 
 
