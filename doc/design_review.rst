@@ -8,7 +8,9 @@ Husmo design review record
 The plan was reviewed before any circuit was designed, against the
 requirements and the locked limits alone. Each finding below is a case worked
 through the plan by hand, with the fix that the design now carries and the run
-that shows it. A second reading of the plan added the cases S1 to S3. A finding
+that shows it. A second reading of the plan added the cases S1 to S3, a review
+of the first whole circuit R13 to R19, and a review of the complete circuit
+with its drawn ladder and drivers R20 to R28. A finding
 whose run still fails at a corner stays in this table and is listed in
 ``signoff/pending`` with its figure.
 
@@ -202,3 +204,73 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
      - minor
      - None required. Each block's estimated area is given in the README.
      - ``make area``
+   * - R20
+     - Every code change glitched the wrong way: the switch gates fell in
+       0.5 ns and rose in 7 to 47 ns, so a leg was left with both switches
+       off, SUM dipped and the carry jumped about +34 LSB before it turned.
+       The step post read only one side of the down step.
+     - serious
+     - Drivers with an NMOS pass device from VG beside the PMOS pull-up and
+       weaker pull-downs, so rise and fall match and each leg makes before
+       it breaks; every transient post counts excursions on both sides.
+     - ``step.edge_max_ns`` (at most 20), ``step.edge_ratio`` (at most 2),
+       ``settling.glitch_lsb`` (at most 8), ``step.overshoot_pct`` (both
+       sides), every corner; ``drivers.ratio`` on the drawn drivers
+   * - R21
+     - After 255 to 0, VC fell to about 51 mV and the next up step
+       overshot 78 %.
+     - serious
+     - A floor on VC that holds in transients. Open (``doc/failures.rst``
+       2.15).
+     - ``step.vc_min_mv`` (at least 100) after a 255 to 0 step, every corner
+   * - R22
+     - DUMP was held by a follower with positive load feedback, whose
+       output resistance was negative over most codes, and it took about
+       3 us to return after a full-scale step.
+     - serious
+     - A flipped-voltage follower whose PMOS shunt sources the dump share,
+       with no positive feedback and no large gate capacitor.
+     - ``dumpref.vdump_span_mv`` (at most 10), ``dumpref.rout_min_ohm``
+       (positive), ``dumpref.phase_margin_deg`` (at least 55) over 0 to
+       25 uA, every corner
+   * - R23
+     - The OTA's sink bias took about 12 us to settle and had more than one
+       state, and with the drivers' flips the whole-circuit DC sweep at
+       -40 C needed gmin stepping at every code and stopped on false
+       points.
+     - serious
+     - Degenerated folded sinks on a strong diode, no kick or pull-down
+       helper; the linearity figures come from a transient staircase read
+       at the end of each 2 us hold, which agrees with the DC sweep at tt
+       within 0.01 LSB.
+     - ``ota.bias_settle_us`` (at most 1), ``linearity`` at every corner
+       within its run limit, ``mismatch`` at tt and slow_cold
+   * - R24
+     - Stage 1's real and dummy halves do not share a centroid.
+     - minor
+     - Open for the next piece of work.
+     - a centroid check in ``scripts/layout.py``
+   * - R25
+     - The output noise comes from the bias core through the bias inputs of
+       the OTA and the gate-bias generator.
+     - minor
+     - Open for the next piece of work.
+     - a noise bench with a row from 1 kHz to 1 MHz
+   * - R26
+     - The VG rail capacitor was sized by an edge figure timed against VG
+       before the edge.
+     - minor
+     - Edges are timed against each gate's settled value. The capacitor's
+       size stays open for the next piece of work.
+     - ``settling.drive_edge_ns``, ``rail.phase_margin_deg``
+   * - R27
+     - The datasheet's overdrive section gave the wrong direction, and the
+       README named one run for all rows.
+     - minor
+     - Open for the next piece of work.
+     - read at the next review
+   * - R28
+     - Supply rejection has no row.
+     - minor
+     - Open for the next piece of work.
+     - a supply-rejection bench, DC to 100 MHz

@@ -91,6 +91,28 @@ subcircuit would not have reached the model. Stages 1 and 2 now instantiate
 the ladder's own subcircuits, so the planted dummy-width fault moves the
 stage-2 split by -8704 ppm and the model's DNL to 2.21 LSB.
 
+1.12 Full-scale step read on one side
+-------------------------------------
+The step post multiplied the down step by -1 and took the largest excess
+below its final value, so a down step that first jumped the wrong way, above
+its start, read as no overshoot (0.17 % on 255 to 0 at tt, where the output
+rose from 19.9 uA to 29.9 uA within 6 ns of the edge). Every transient post
+now takes the largest excursion outside the band from the initial to the
+final value, on either side (``husmo.measure.excursion``), and a synthetic
+falling step that overshoots upwards fails it in the tests. The step bench
+now also runs 0 to 255 a second time, 2 us after 255 to 0, so that its last
+edge starts from a down-step history.
+
+1.13 Drive edge timed against VG before the edge
+------------------------------------------------
+The settling bench timed the bit-7 gate edges from 10 to 90 % of VG just
+before the edge. VG droops during the edge, so a gate that settles at the
+drooped rail never reached the 90 % level of the earlier VG, and the figure
+grew with the droop rather than with the gate's own speed. Edges are now
+timed against each gate's own settled value after the edge
+(``husmo.measure.edge_time``), in the settling and step posts and in the
+drivers bench.
+
 2 Circuit failures
 ==================
 
