@@ -563,6 +563,100 @@ leak but moved a slow_cold operating point of the settling bench onto the
 transient fallback, so the kick is unchanged and the finding is listed in
 ``signoff/pending``.
 
+2.11 Dump reference with positive feedback
+-------------------------------------------
+The follower of the dump reference returned 1/25 of its current into its own
+gate reference through xmpf and xmpc. That loop's gain passed 1 near 5 uA of
+load, so DUMP's output resistance was negative over most codes, and DUMP
+took about 3 us to return through G and its 8.4 pF after a full-scale step.
+The stage is now a flipped-voltage follower: xmf runs at a fixed 5 I_DR, and
+its drain drives a PMOS shunt that sources the dump share. The feedback pair,
+the gate capacitor's 8.4 pF and the start-up charger of 2.7 are gone. The
+attempts on the way, each with ``signoff sim`` of the dumpref bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Outcome
+   * - follower 40u x 2u
+     - DUMP at 0.22 V at fast_hot, under the 0.25 V window, with 43 mV of
+       temperature slope; 1 um fingers at low density give 82 mV
+   * - Miller capacitor alone, 1 to 4 pF
+     - 30 to 53 deg at zero load; a series-resistor lead branch beside a
+       0.75 pF Miller capacitor gives 57 to 59 deg
+   * - lead branch without the direct capacitor
+     - 32 to 48 deg at high load
+   * - rppd lead resistor with its body on VSS
+     - the slow_cold operating point fell back to a transient one and
+       stopped on a false point; the body is on VDD
+   * - plain 2 um keep-alive mirror
+     - 18 % high at fast_hot, 23.76 uA at code 0; the self-cascoded mirror
+       gives 23.37 uA
+   * - 1 pF Miller capacitor and a 50 kOhm, 2 pF lead
+     - rail margin 49.4 deg at fast_hot; 0.75 pF, 75 kOhm and a short shunt
+       give 60.1 deg
+   * - 2 pF lead capacitor
+     - the carry loop at fast_hot, code 255, at 53.5 deg; 4 pF gives 56.2 deg
+   * - shunt with no bias of its own
+     - with the bias core's start-up removed the shunt pulled DUMP to about
+       1 V, and the planted fault was no longer caught at tt; a weak chain of
+       long PMOS now holds X up while the core is dead
+
+2.12 OTA sink bias slow and with several states
+-----------------------------------------------
+The OTA's folded sinks, eight 10u x 124u columns, put about 140 pF on
+bias_sink, fed by a sub-microampere diode, a time constant of about 12 us,
+and the kick and mirror pull-down that sped up its start added DC states of
+their own. On 16-code slow_cold sweeps the transient fallback stopped with
+bias_sink at 0.3725 V against 0.3246 V. The sinks are now 40u x 8u in weak
+inversion over 135 kOhm of rppd, on a 1u x 5u diode at 1 uA, which takes the
+gate area on bias_sink from about 11,200 um2 to 645 um2. The bias nodes
+settle in 0.55 to 0.96 us after an IBIAS step (``ota.bias_settle_us``), and
+the kick and the pull-down are gone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Outcome
+   * - input pair doubled in width, smaller mirror
+     - loop margin 21 deg at fast_hot, the mirror pole near the crossover
+   * - input pair at L = 6 um
+     - offset sigma 123 uV, but the extra 1.9 pF on SUM cost about 10 deg
+       at fast_hot (45 deg)
+   * - output sink at L = 8 or 16 um on a 0.3 uA diode
+     - bias_out took 3.4 to 6 us to settle; L = 4 um settles
+   * - 1.76 uA in the sinks
+     - 97 mV across the sinks at fast_hot and 41 deg of margin
+   * - cascodes 8 um wide
+     - the fold nodes rose and squeezed the cascodes at slow_cold
+   * - Rz 125 kOhm
+     - 64 deg at fast_hot, but the startup bench's first operating point at
+       slow_cold failed every homotopy; 109 kOhm converges
+
+The mirror node keeps its 14 pF, which holds its pole-zero doublet under the
+loop crossover, and it settles in 1.4 to 2.5 us. A seeded run of the OTA
+bench's input offset at tt gives 145 uV over seeds 1 to 100 against the
+0.13 mV budget, and the earlier OTA 139 uV on the same seeds. The hand table
+in the cell gives 129 uV. The miss is listed in ``signoff/pending``.
+
+2.14 Bit drivers with unmatched edges
+-------------------------------------
+The drivers pulled the switch gates down in 0.5 ns through NMOS devices with
+VDD on their gates, and up in 7 to 47 ns through PMOS devices that saw only
+VG, so every code change left legs with both switches off and the output
+jumped the wrong way (review R20). A first redesign put an NMOS pass device
+from VG beside each PMOS pull-up and weakened the pull-downs, which matched
+the edges (5 to 9 ns, rise over fall within 1.32) and cut the carry glitch
+at tt from 34 and 37 LSB to 15 and 19 LSB. With ideal ramps at the gates the
+255 to 0 step still rose 35 to 124 LSB above its start, from the channel
+charge of the 40 sum-side switches that turn off, and an ideal VG cut the
+carry glitch to 6.6 LSB, so the rest of the glitch belongs to the VG rail's
+droop (22 to 28 mV) and not to the drivers' timing. Faster drivers (2.9 to
+6.1 ns) gave the same 13.8 LSB, a crossing moved to mid-swing gave 13.6 LSB,
+and slower drivers (8.6 to 15.4 ns) kept the glitch and missed the edge row.
+
 3 Layout failures
 =================
 

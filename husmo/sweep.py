@@ -1,0 +1,71 @@
+# ==============================================================================
+# sweep.py                    Whole-circuit transfer for the mismatch samples
+# ==============================================================================
+"""Runs the whole circuit over all 256 codes for one mismatch sample.
+
+Above COLD_C the transfer is the DC sweep of benches/linearity.sp, which
+Newton crosses in a minute or two. Below it nearly every code step of that
+sweep needs gmin stepping, and the sweep runs for tens of minutes, so the
+transfer comes from the transient staircase of benches/staircase.sp instead
+(doc/failures.rst 2.13). Both decks write linearity.dat in one layout, and
+the figures are those of husmo.post linearity.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from husmo import blocks, measure, post
+
+ROOT      = Path(__file__).resolve().parent.parent
+LINEARITY = ROOT / "benches" / "linearity.sp"
+STAIRCASE = ROOT / "benches" / "staircase.sp"
+COLD_C    = 0.0
+
+
+def deck_for(temperature):
+    """The bench deck that gives the transfer at this temperature."""
+    return STAIRCASE if temperature < COLD_C else LINEARITY
+
+
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise blocks.BlockError("SIGNOFF_TEMP is unset")
+    try:
+        return float(text)
+    except ValueError:
+        raise blocks.BlockError(f"SIGNOFF_TEMP is not a number ({text!r})") from None
+
+
+def transfer(run, path):
+    """Run one bench deck on the signoff netlist; return the folder of its linearity.dat."""
+    body, control = blocks.deck_body(path)
+    blocks.substitute(body, r"\.include cells/husmo\.spice\s*$",
+                      lambda line: f".include {ROOT / 'cells' / 'husmo.spice'}", path)
+    title = Path(path).read_text().splitlines()[0]
+    deck = [title, f".include {run.header}", f".include {run.netlist}", *body, *control]
+    folder, _ = run.ngspice("transfer", "\n".join(deck) + "\n")
+    return folder
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m husmo.sweep", description="Husmo transfer of one sample")
+    parser.parse_args(argv)
+    figures = post.Figures("sweep")
+    try:
+        run = blocks.Run()
+        path = deck_for(corner_temperature())
+        folder = transfer(run, path)
+        post.linearity(folder, argparse.Namespace(), figures)
+    except (blocks.BlockError, post.PostError, measure.MeasureError) as error:
+        print(f"husmo.sweep: failed: {error}", file=sys.stderr)
+        return 1
+    figures.add("staircase", int(path == STAIRCASE))
+    figures.emit()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
