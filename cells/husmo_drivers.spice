@@ -11,11 +11,15 @@
 * VG) completes the edge.
 *
 * The rise starts faster than the fall and ends slower, so a leg's two gates
-* cross at 0.6 to 0.8 of their swing in both directions and its new switch
+* cross at 0.6 to 0.75 of their swing in both directions and its new switch
 * is on before the old one turns off. Drive strength follows the switch units
 * that each bit carries (B7 20, B6 10, B5 4, B4 to B0 1 per side), with longer
 * channels where the width is at its 0.3 um minimum, so every bit switches in
 * step with B7.
+*
+* The chain has two inverters. With a small third one in front, the DC
+* sweep of the whole circuit over codes 255 to 224 needed gmin stepping at 12
+* to 14 codes at tt and at all 32 at slow_cold, against 3 and 16 with two.
 
 * ------------------------------------------------------------------------------
 * One bit
@@ -25,18 +29,14 @@
 .subckt husmo_drivers_bit B GS GD VG VDD VSS
 + wup=0.8u nup=1 wps=0.3u lps=1.5u wdn=0.3u ldn=3u wbp=1u wbn=0.5u
 
-* input inverter, small load on the register
-xi1p bx B   VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.48p ad=0.48p ps=2.96u pd=2.96u
-xi1n bx B   VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-
-* complementary VDD-level pair, bb high with B
-xi2p bb bx  VDD VDD sg13_lv_pmos w={wbp} l=0.13u as={wbp*0.48u} ad={wbp*0.48u}
+* two-stage chain: bn after one inverter, bb after two
+xi1p bn B   VDD VDD sg13_lv_pmos w={wbp} l=0.13u as={wbp*0.48u} ad={wbp*0.48u}
 +    ps={2*wbp+0.96u} pd={2*wbp+0.96u}
-xi2n bb bx  VSS VSS sg13_lv_nmos w={wbn} l=0.13u as={wbn*0.48u} ad={wbn*0.48u}
+xi1n bn B   VSS VSS sg13_lv_nmos w={wbn} l=0.13u as={wbn*0.48u} ad={wbn*0.48u}
 +    ps={2*wbn+0.96u} pd={2*wbn+0.96u}
-xi3p bn bb  VDD VDD sg13_lv_pmos w={wbp} l=0.13u as={wbp*0.48u} ad={wbp*0.48u}
+xi2p bb bn  VDD VDD sg13_lv_pmos w={wbp} l=0.13u as={wbp*0.48u} ad={wbp*0.48u}
 +    ps={2*wbp+0.96u} pd={2*wbp+0.96u}
-xi3n bn bb  VSS VSS sg13_lv_nmos w={wbn} l=0.13u as={wbn*0.48u} ad={wbn*0.48u}
+xi2n bb bn  VSS VSS sg13_lv_nmos w={wbn} l=0.13u as={wbn*0.48u} ad={wbn*0.48u}
 +    ps={2*wbn+0.96u} pd={2*wbn+0.96u}
 
 * GS leg: pass on bb, PMOS and pull-down on bn

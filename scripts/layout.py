@@ -14,8 +14,6 @@ UNIT_W        = 15.0
 UNIT_L        = 3.0
 INVERTER_L    = 0.13
 DRIVER_L      = 0.5
-FIRST_PMOS_W  = 1.0
-FIRST_NMOS_W  = 0.5
 
 # bit: PMOS pull-up width and fingers, pass width and length, pull-down width
 # and length, buffer PMOS, NMOS
@@ -532,16 +530,14 @@ def draw_drivers(name="husmo_drivers"):
         net = lambda node: f"b{bit}.{node}"
         B, GS, GD = f"B{bit}", f"GS{bit}", f"GD{bit}"
         parts = [
-            [("xi1n", FIRST_NMOS_W, INVERTER_L, 1, net("bx"), B, "VSS"),
-             ("xi2n", wbn, INVERTER_L, 1, net("bb"), net("bx"), "VSS"),
-             ("xi3n", wbn, INVERTER_L, 1, net("bn"), net("bb"), "VSS"),
+            [("xi1n", wbn, INVERTER_L, 1, net("bn"), B, "VSS"),
+             ("xi2n", wbn, INVERTER_L, 1, net("bb"), net("bn"), "VSS"),
              ("xgsa", wps, lps, 1, GS, net("bb"), "VG"),
              ("xgsn", wdn, ldn, 1, GS, net("bn"), "VSS"),
              ("xgdn", wdn, ldn, 1, GD, net("bb"), "VSS"),
              ("xgda", wps, lps, 1, GD, net("bn"), "VG")],
-            [("xi1p", FIRST_PMOS_W, INVERTER_L, 1, net("bx"), B, "VDD"),
-             ("xi2p", wbp, INVERTER_L, 1, net("bb"), net("bx"), "VDD"),
-             ("xi3p", wbp, INVERTER_L, 1, net("bn"), net("bb"), "VDD")],
+            [("xi1p", wbp, INVERTER_L, 1, net("bn"), B, "VDD"),
+             ("xi2p", wbp, INVERTER_L, 1, net("bb"), net("bn"), "VDD")],
             [("xgsp", wup / nup, DRIVER_L, nup, GS, net("bn"), "VG"),
              ("xgdp", wup / nup, DRIVER_L, nup, GD, net("bb"), "VG")],
         ]

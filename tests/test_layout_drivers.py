@@ -61,8 +61,8 @@ def test_every_port_is_labelled():
 def test_one_poly_strip_per_finger():
     cell = layout.draw_drivers().cell
     shapes = lambda name: [p for p in cell.polygons if (p.layer, p.datatype) == layout.LAYERS[name]]
-    devices = 12 * len(layout.BITS)
-    fingers = sum(10 + 2 * sizes[1] for sizes in layout.BITS.values())
+    devices = 10 * len(layout.BITS)
+    fingers = sum(8 + 2 * sizes[1] for sizes in layout.BITS.values())
     # every device has a poly bar over its fingers, and every row its tie strip
     assert len(shapes("poly")) == fingers + devices
     assert len(shapes("activ")) == devices + 3
