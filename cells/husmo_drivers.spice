@@ -60,14 +60,16 @@ xgdn GD bb  VSS VSS sg13_lv_nmos w={wdn} l={ldn} as={wdn*0.29u} ad={wdn*0.29u}
 * Eight bits
 * ------------------------------------------------------------------------------
 * B7 is sized for 10 to 90 % edges of 5 to 10 ns into 20 units (about
-* 12 pF) with all bits switching, rise and fall within a factor of 1.35 at
-* every corner. The rise must also come within a few millivolts of the
-* drooping rail well inside 20 ns, which the PMOS sets at slow_cold.
+* 12 pF) with all bits switching, rise and fall within a factor of 1.6 at
+* every corner. The PMOS sets how close the rise comes to the drooping rail.
+* With 15 um it reached 90 % only after 21 ns in the whole circuit at
+* fast_hot (extracted), so it is 30 um, while the pass device stays at 2 um
+* to keep the fast_hot rise from outrunning the fall by more than 1.6.
 .subckt husmo_drivers B7 B6 B5 B4 B3 B2 B1 B0
 + GS7 GS6 GS5 GS4 GS3 GS2 GS1 GS0 GD7 GD6 GD5 GD4 GD3 GD2 GD1 GD0 VG VDD VSS
 
 * B7: 20 units
-xb7 B7 GS7 GD7 VG VDD VSS husmo_drivers_bit wup=15u  nup=3 wps=2u   lps=0.5u wdn=1u   ldn=0.5u
+xb7 B7 GS7 GD7 VG VDD VSS husmo_drivers_bit wup=30u  nup=5 wps=2u   lps=0.5u wdn=1u   ldn=0.5u
 +   wbp=2u wbn=1u
 * B6: 10 units
 xb6 B6 GS6 GD6 VG VDD VSS husmo_drivers_bit wup=7.5u nup=1 wps=1u   lps=0.5u wdn=0.5u ldn=0.5u

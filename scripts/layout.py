@@ -18,7 +18,7 @@ DRIVER_L      = 0.5
 # bit: PMOS pull-up width and fingers, pass width and length, pull-down width
 # and length, buffer PMOS, NMOS
 BITS = {
-    7: (15.0, 3, 2.0, 0.5, 1.0, 0.5, 2.0, 1.0),
+    7: (30.0, 5, 2.0, 0.5, 1.0, 0.5, 2.0, 1.0),
     6: (7.5,  1, 1.0, 0.5, 0.5, 0.5, 1.0, 0.5),
     5: (3.0,  1, 0.4, 0.5, 0.4, 1.0, 1.0, 0.5),
     4: (0.8,  1, 0.3, 1.5, 0.3, 3.0, 1.0, 0.5),
