@@ -1,7 +1,8 @@
 # ==============================================================================
-# sweep.py                    Whole-circuit transfer for the mismatch samples
+# sweep.py                    Whole-circuit transfer over all 256 codes
 # ==============================================================================
-"""Runs the whole circuit over all 256 codes for one mismatch sample.
+"""Runs the whole circuit over all 256 codes, for the linearity bench and for
+each mismatch sample.
 
 Above COLD_C the transfer is the DC sweep of benches/linearity.sp, which
 Newton crosses in a minute or two. Below it nearly every code step of that
@@ -13,6 +14,7 @@ the figures are those of husmo.post linearity.
 
 import argparse
 import os
+import shutil
 import sys
 from pathlib import Path
 
@@ -40,13 +42,21 @@ def corner_temperature():
 
 
 def transfer(run, path):
-    """Run one bench deck on the signoff netlist; return the folder of its linearity.dat."""
+    """Run one bench deck on the signoff netlist; return the folder of its linearity.dat.
+
+    The table is also copied to the run folder itself, where the datasheet
+    plots look for it.
+    """
     body, control = blocks.deck_body(path)
     blocks.substitute(body, r"\.include cells/husmo\.spice\s*$",
                       lambda line: f".include {ROOT / 'cells' / 'husmo.spice'}", path)
     title = Path(path).read_text().splitlines()[0]
     deck = [title, f".include {run.header}", f".include {run.netlist}", *body, *control]
     folder, _ = run.ngspice("transfer", "\n".join(deck) + "\n")
+    table = folder / "linearity.dat"
+    if not table.is_file():
+        raise blocks.BlockError(f"{path.name} wrote no linearity.dat; see {folder / 'transfer.log'}")
+    shutil.copyfile(table, run.folder / "linearity.dat")
     return folder
 
 
