@@ -641,6 +641,65 @@ bench's input offset at tt gives 145 uV over seeds 1 to 100 against the
 0.13 mV budget, and the earlier OTA 139 uV on the same seeds. The hand table
 in the cell gives 129 uV. The miss is listed in ``signoff/pending``.
 
+2.13 DC sweep at -40 C after the stiff ends
+--------------------------------------------
+With the dump reference of 2.11, the OTA of 2.12 and the matched drivers of
+2.14 in place, every step of a DC sweep of codes 255 to 224 at slow_cold
+still needed gmin stepping. The counts below are steps with dynamic gmin
+stepping out of 32 (the first operating point always needs one, because the
+kit's PSP103 model has no voltage limiting), with ``signoff sim`` of scratch
+copies of the linearity deck and the drivers as schematics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - slow_cold
+   * - drivers with pass devices and a three-stage chain
+     - 12 to 14, about 60 s
+     - 32, no fallback
+   * - the same without the pass devices
+     - 3, 16 s
+     - 13, 1 transient fallback
+   * - drivers of the earlier design
+     - 13 to 14
+     - 32, with fallbacks
+   * - two-stage chains with pass devices (kept)
+     - 3, 14 s
+     - 16, no fallback, 40 s
+   * - the same, codes 143 to 112
+     - 2, 12 s
+     - 16, no fallback, 70 s
+   * - the same, each leg switched on early and off late by the chain
+     - 32
+     - 32
+   * - gminfactor 100, itl2 of 20, both, or KLU with noopiter
+     -
+     - 32 every time, with 0 to 12 fallbacks
+   * - codes in Gray order, one bit flip a step
+     -
+     - 16 to 26
+
+The third inverter of the old chains was the cause at tt. With two-stage
+chains the whole sweep at tt takes 78 s with 14 gmin steps and the one at
+fast_hot about as long, and neither falls back. At slow_cold every step that
+turns a bit on still needs gmin stepping, whatever the output stages' sizes,
+so the 256-code sweep would take tens of minutes.
+
+The slow_cold transfer is therefore taken as a transient staircase
+(``benches/staircase.sp``, written by ``scripts/staircase_deck.py``): every
+code from 255 down is held for 2 us, codes under 16 for 6 us, and the values
+at the end of each hold are written as a DC sweep would write them.
+``husmo.sweep`` runs the DC sweep above 0 C and the staircase below it, for
+the linearity bench and for every mismatch sample. On 32 codes at tt the
+staircase agreed with the DC sweep within 0.0025 to 0.006 LSB with 2 us
+holds, 0.026 LSB with 1.5 us and 0.11 LSB with 1 us. At slow_cold, codes
+under 16 settle slowly, because MC carries so little current there: with
+2 us code 0 was still 0.055 LSB short and the sweep read SUM - DUMP of
+185 uV at code 0, with 6 us the codes lie within 0.003 LSB of their value
+after 10 us. The whole staircase takes 4 to 5 minutes at slow_cold.
+
 2.14 Bit drivers with unmatched edges
 -------------------------------------
 The drivers pulled the switch gates down in 0.5 ns through NMOS devices with
