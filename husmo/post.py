@@ -20,12 +20,13 @@ import numpy as np
 
 from husmo import measure
 
-REFERENCE = 20e-6
-BITS      = 8
-CODES     = 2**BITS
-LSB       = REFERENCE / CODES
-TOLERANCE = 0.02 * (CODES - 1) * LSB + LSB
-FAIL      = 999
+REFERENCE   = 20e-6
+BITS        = 8
+CODES       = 2**BITS
+LSB         = REFERENCE / CODES
+TOLERANCE   = 0.02 * (CODES - 1) * LSB + LSB
+FAIL        = 999
+GATE_SETTLE = 100e-9
 
 
 class PostError(RuntimeError):
@@ -308,15 +309,18 @@ def excursion_after(time, current, start, stop, initial, final):
 def gate_edges(figures, time, gates, edges, stop):
     """10 to 90 % times in ns of each gate after each edge, against its settled value.
 
-    gates maps a name to its waveform; each edge is timed up to the next
-    edge (the last up to stop), where the gate has long settled. A gate that
-    does not complete its transition gets FAIL and a note.
+    gates maps a name to its waveform. Each edge is timed against the gate's
+    value GATE_SETTLE after it (or at the next edge, or at stop, if sooner):
+    by then the gate has finished its edge, while VG, which the on gates
+    follow, has not yet moved far with the new code. A gate that does not
+    complete its transition gets FAIL and a note.
     """
     times = {}
     bounds = list(edges) + [stop]
     for index, edge in enumerate(edges):
+        settled = min(edge + GATE_SETTLE, bounds[index + 1])
         for name, values in gates.items():
-            seconds = measure.edge_time(time, values, edge, bounds[index + 1])
+            seconds = measure.edge_time(time, values, edge, settled)
             if seconds is None:
                 figures.note(f"{name} does not complete its edge at {edge:.4g} s")
                 times[name, index] = FAIL
