@@ -603,6 +603,40 @@ attempts on the way, each with ``signoff sim`` of the dumpref bench:
        1 V, and the planted fault was no longer caught at tt; a weak chain of
        long PMOS now holds X up while the core is dead
 
+On a load release the shunt can only turn off as fast as the 1.3 uA feed
+charges its gate, so on a 0 to 255 step DUMP jumps to about 330 mV at tt and
+takes about 2.6 us to come back within 5 mV, and VG follows it through the
+gate-bias replica. A second round tried to speed that return, each with
+``signoff sim`` of a dumpref transient that releases 20 uA in 1 ns and of
+the step bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Outcome
+   * - a sense follower and a switched pull-up of the shunt gate
+     - DUMP peaked at 426 mV, because the pushed charge reached DUMP
+       through the compensation capacitors
+   * - a switched DUMP sink through a gate node
+     - oscillated at about 1.3 MHz through the hold
+   * - the same sink driven by a difference current
+     - 1.49 us, and DUMP undershot to 217 mV on the sink's slow tail
+   * - boosts of the shunt gate driven by the keep-alive gate, both ways
+     - 0.61 us, but the step overshoot at tt rose to 40.5 % and IREF fell
+       to 49.98 mV, because the fast fall of DUMP drags SUM under it
+   * - the apply boost alone
+     - its pull-down leaked at fast_hot and pinned DUMP at 1.31 V
+   * - 8 pF from DUMP to the keep-alive gate
+     - 1.65 to 1.99 us; step overshoot 25.7, 20.3 and 52.0 % against
+       37.8, 28.7 and 61.2 %, but VC fell to 94 mV at tt and IREF to
+       47.4 mV at slow_cold, and it takes 5,300 um2, so it was not kept
+
+The rest of the slow return is VG, which can fall only through its 5.2 uA
+bleed into about 67 pF (about 78 mV/us) and which meanwhile pushes extra
+replica current into DUMP. That belongs to the gate-bias generator and is
+left with the rail's sizing (review R26).
+
 2.12 OTA sink bias slow and with several states
 -----------------------------------------------
 The OTA's folded sinks, eight 10u x 124u columns, put about 140 pF on
