@@ -750,6 +750,76 @@ droop (22 to 28 mV) and not to the drivers' timing. Faster drivers (2.9 to
 6.1 ns) gave the same 13.8 LSB, a crossing moved to mid-swing gave 13.6 LSB,
 and slower drivers (8.6 to 15.4 ns) kept the glitch and missed the edge row.
 
+2.16 VG rail on a full-scale step
+---------------------------------
+On a 0 to 255 step at fast_hot the bit-7 gates rose within a few
+nanoseconds, then followed VG up by about 100 mV over 140 ns and back over
+more than 1 us, so the edge read against the gate's value 100 ns after the
+edge was 71 ns. Copies of the step and settling decks that also saved VG,
+DUMP and the rail's control node P showed the cause. VG did not overshoot its
+own target. The replica's source sits on DUMP, DUMP rose about 110 mV within
+40 ns of the edge and took about 1 us to return (2.11), and VG - DUMP stayed
+at 0.135 V. After the peak the pass device was fully off and only the 5.2 uA
+bleed pulled VG down, so VG lagged DUMP by about 30 mV at 400 ns. In the
+midscale carry DUMP hardly moved, and the 29 mV droop was the drivers'
+charge shared onto the 67 pF rail, recovered in about 150 ns. The table
+gives the fast_hot figures of each case, from ``signoff sim`` of the step and
+settling benches for the cell and from direct ngspice runs of the deck
+copies for the ideal rails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - step edge
+     - edge ratio
+     - step overshoot
+     - step IREF
+     - carry glitch
+   * - class-A rail, kept
+     - 71.2 ns
+     - 5.78
+     - 61.4 %
+     - 37.7 mV
+     - 24.1 LSB
+   * - ideal fixed VG
+     - 12.1 ns
+     - 2.27
+     - 71.1 %
+     - 46.7 mV
+     - 9.7 LSB
+   * - ideal VG at DUMP + 0.136 V
+     - 20.3 ns
+     - 1.53
+     - 67.6 %
+     - 37.8 mV
+     - 13.8 LSB
+   * - NMOS sink on VG driven by the replica current above an NB copy
+     - 72.3 ns
+     - 5.91
+     - 58.4 %
+     - 36.3 mV
+     - 23.8 LSB
+   * - replica source on DUMP through 50 kOhm and 16.8 pF
+     - 13.1 ns
+     - 1.69
+     - 41.8 %
+     - 51.5 mV
+     - 26.0 LSB
+
+The sink (4.0 uA quiescent at fast_hot, bleed halved to hold the current)
+kept every gate-bias row but could not act, because VG is never above its
+target after the step and the carry's droop is the other way. The filtered
+replica source freed VG from DUMP and met the edge rows, but its 50 kOhm
+degenerated the replica, so the rail resistance rose to 2330 Ohm against
+1300 Ohm at every corner, the slower rail raised the carry glitch to 26 LSB,
+and VG moved 5 to 17 mV because the source sink did not match the replica
+current. Both were reverted. Even an ideal VG leaves the step overshoot,
+the step settling and part of the carry glitch, which belong to the output
+loop, the dump reference and the channel charge of the switches. A buffered
+low-pass copy of DUMP for the replica's source is the next candidate, and
+the step and carry rows stay listed in signoff/pending.
+
 3 Layout failures
 =================
 

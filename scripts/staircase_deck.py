@@ -10,17 +10,26 @@ from pathlib import Path
 CODES = tuple(range(255, -1, -1))
 STEP  = 2e-6
 EDGE  = 1e-9
-TMAX  = 20e-9
+TMAX  = 100e-9
 
-# At -40 C the codes under 16 settle slowly, because MC carries so little
-# current there; 2 us left code 0 0.055 LSB short, 6 us within 0.003 LSB.
+# Long holds. At -40 C the codes under 16 settle slowly, because MC carries
+# so little current there (2 us left code 0 0.055 LSB short, 6 us within
+# 0.003 LSB). A step that flips six bits or more moves DUMP, and VG with it,
+# for some microseconds, and 2 us left code 127 0.021 LSB off the DC sweep
+# at tt.
 SLOW_CODES = 16
+SLOW_FLIPS = 6
 SLOW_HOLD  = 3
+
+
+def flips(code):
+    """Bits that change on the step from code + 1 down to code."""
+    return bin(code ^ (code + 1)).count("1") if code < 255 else 0
 
 
 def steps(code):
     """Hold of a code in grid steps of STEP."""
-    return SLOW_HOLD if code < SLOW_CODES else 1
+    return SLOW_HOLD if code < SLOW_CODES or flips(code) >= SLOW_FLIPS else 1
 
 HEAD = """Husmo staircase: all 256 codes in one transient, read at the end of each hold
 * ==============================================================================
@@ -30,10 +39,12 @@ HEAD = """Husmo staircase: all 256 codes in one transient, read at the end of ea
 *
 * At -40 C nearly every code step of a DC sweep needs gmin stepping, which
 * makes the sweep run for tens of minutes. The same transfer is taken here as
-* a transient staircase instead: every code is held for {hold_us:g} us ({slow_us:g} us
-* under code {slow_codes}), and the values at the end of each hold, just before
-* the next edge, are written out as if they came from a DC sweep. At tt the transfer agrees with the DC sweep
-* of benches/linearity.sp within 0.01 LSB (doc/failures.rst 2.13).
+* a transient staircase instead. Every code is held for {hold_us:g} us, or
+* {slow_us:g} us under code {slow_codes} and after a step that flips {slow_flips} bits or more,
+* and the values at the end of each hold, just before the next edge, are
+* written out as if they came from a DC sweep. At tt the transfer agrees with
+* the DC sweep of benches/linearity.sp within 0.01 LSB (doc/failures.rst
+* 2.13).
 .include cells/husmo.spice
 
 .param vout_bias = {{vdd/2 + 0.1}}
@@ -141,7 +152,8 @@ def wrapped(name, nodes, points):
 
 def deck():
     stop = ends()[-1] * STEP
-    parts = [HEAD.format(hold_us=STEP * 1e6, slow_us=SLOW_HOLD * STEP * 1e6, slow_codes=SLOW_CODES)]
+    parts = [HEAD.format(hold_us=STEP * 1e6, slow_us=SLOW_HOLD * STEP * 1e6, slow_codes=SLOW_CODES,
+                         slow_flips=SLOW_FLIPS)]
     parts.append(wrapped("vcode", "level 0", pwl(CODES)))
     for bit in range(7, -1, -1):
         levels = [f"{{lvl({(code >> bit) & 1})}}" for code in CODES]

@@ -20,9 +20,12 @@ def test_every_code_once_from_the_top():
 def test_hold_ends_on_the_grid():
     ends = staircase.ends()
     holds = [ends[0]] + [later - earlier for earlier, later in zip(ends, ends[1:])]
+    # long holds under code 16 and after the steps into 223, 191, 159, 127,
+    # 95, 63 and 31, which flip six bits or more
+    carries = {223, 191, 159, 127, 95, 63, 31}
     for code, hold in zip(staircase.CODES, holds):
-        assert hold == (3 if code < 16 else 1), code
-    assert ends[-1] == 240 + 16 * 3
+        assert hold == (3 if code < 16 or code in carries else 1), code
+    assert ends[-1] == 240 - 7 + (16 + 7) * 3
 
 
 def test_bit_edges_start_at_hold_ends():
