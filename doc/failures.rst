@@ -732,7 +732,22 @@ holds, 0.026 LSB with 1.5 us and 0.11 LSB with 1 us. At slow_cold, codes
 under 16 settle slowly, because MC carries so little current there: with
 2 us code 0 was still 0.055 LSB short and the sweep read SUM - DUMP of
 185 uV at code 0, with 6 us the codes lie within 0.003 LSB of their value
-after 10 us. The whole staircase takes 4 to 5 minutes at slow_cold.
+after 10 us. The whole staircase took 4 to 5 minutes at slow_cold.
+
+With the two-stage drivers of 2.14 the same staircase ran for 8 minutes at
+tt and did not finish within the linearity bench's 8 minutes at slow_cold.
+Most of its 41,854 time points were set by the 20 ns step limit inside the
+holds. On the first 24 codes at slow_cold, limits of 40, 100, 200 and 500 ns
+read within 0.0001, 0.0004, 0.0019 and 0.013 LSB of the 20 ns run, and a run
+with no limit or with trtol 20 was 0.013 and 0.066 LSB off, so the limit is
+now 100 ns. The whole 256-code staircase at tt then agreed with the DC sweep
+within 0.021 LSB, worst at codes 127, 63 and 191, which follow steps that
+flip seven or eight bits and move DUMP and VG for some microseconds (2.16).
+Those codes and the others after a step of six bits or more are now held
+for 6 us like the codes under 16. Against the DC sweep at tt the staircase
+then gives INL within 0.0063 LSB and DNL within 0.0060 LSB at every code
+(staircase 322 s, direct ngspice runs of both decks on commit e491c2f), and the
+slow_cold linearity bench finishes in 5 min 15 s.
 
 2.14 Bit drivers with unmatched edges
 -------------------------------------
