@@ -600,16 +600,16 @@ footprints, MOS doubled for wiring and wells, capacitors as drawn).
      - 34,580
      - drawn, 113.1 um x 305.8 um
    * - husmo_drivers
-     - 4,474
-     - drawn, 105.3 um x 42.5 um
+     - 3,942
+     - drawn, 151.7 um x 26.0 um
    * - husmo_gatebias
      - 47,176
      - estimate
    * - husmo_dumpref
-     - 7,567
+     - 6,346
      - estimate
    * - husmo_ota
-     - 38,775
+     - 15,327
      - estimate
    * - husmo_cascode
      - 1,326
@@ -618,14 +618,14 @@ footprints, MOS doubled for wiring and wells, capacitors as drawn).
      - 5,386
      - estimate
    * - husmo
-     - 139,284
+     - 114,083
      - sum, before the top-level wiring
    * - husmo_reg
      - 722
      - run H, register flow, standard cells placed in a 65 um x 65 um core
 
-The MIM capacitors on the VG rail (67 pF) and the dump follower's gate
-(8.4 pF) take about 51,000 um2, more than the drawn ladder.
+The eight MIM capacitors of the VG rail (67 pF) take 45,000 um2, more than the
+drawn ladder.
 
 6 Application
 =============

@@ -51,18 +51,18 @@ MOS doubled for wiring and wells, capacitors as drawn).
 | Block | File | Function | Area (um2) |
 |---|---|---|---|
 | husmo_ladder | cells/husmo_ladder.spice | 8-stage M-2M ladder, dummy ladders on stages 1 and 2, 2 x 2 composites on stages 1 to 3 | 34,580 drawn (113.1 x 305.8 um) |
-| husmo_drivers | cells/husmo_drivers.spice | bit drivers, pull-ups on the VG rail | 4,474 drawn (105.3 x 42.5 um) |
+| husmo_drivers | cells/husmo_drivers.spice | two-inverter bit drivers, NMOS pass and PMOS pull-ups from the VG rail | 3,942 drawn (151.7 x 26.0 um) |
 | husmo_gatebias | cells/husmo_gatebias.spice | unit replica that sets VG, VG rail with 67 pF | 47,176 estimated |
-| husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT, start-up charger on the follower gate | 7,567 estimated |
-| husmo_ota | cells/husmo_ota.spice | folded-cascode OTA with common-source output stage and code-0 keep-alive sink | 38,775 estimated |
+| husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT, flipped-voltage follower with a PMOS shunt | 6,346 estimated |
+| husmo_ota | cells/husmo_ota.spice | folded-cascode OTA with degenerated sinks, common-source output stage and code-0 keep-alive sink | 15,327 estimated |
 | husmo_cascode | cells/husmo_cascode.spice | output cascode MC with its feed-forward capacitor | 1,326 estimated |
 | husmo_bias | cells/husmo_bias.spice | specific-current bias reference with start-up | 5,386 estimated |
-| husmo | cells/husmo.spice | top level | about 139,284 before the top-level wiring |
+| husmo | cells/husmo.spice | top level | 114,083 as the sum of the rows above, before the top-level wiring |
 | husmo_reg | rtl/husmo_reg.sv | 8-bit code register, load strobe, asynchronous reset to 8'h80 | 722 of standard cells (stock flow, run H) |
 
-The MIM capacitors of the VG rail (67 pF) and the dump follower's gate
-(8.4 pF) take about 51,000 um2, more than the drawn ladder. No row asks for
-their area, so they are kept.
+The eight MIM capacitors of the VG rail (67 pF) take 45,000 um2, more than
+the drawn ladder. No row asks for their area, so they are kept until the rail
+is sized by need.
 
 ## 2 Results
 
