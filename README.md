@@ -156,7 +156,9 @@ circuit ran into false operating points and gave no figure
 
 Two commands serve a fresh machine with the kit under PDK_ROOT. The first
 runs the DAC, its model and the register's testbench at the typical corner
-and prints their figures, the second runs every test and the sign-off.
+and prints their figures, the second runs every test and the sign-off. Each
+first installs the Python packages of requirements.txt with pip (`make deps`,
+once, stamped in build/).
 
 ```
 make typical
