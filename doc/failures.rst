@@ -750,9 +750,9 @@ then gives INL within 0.0063 LSB and DNL within 0.0060 LSB at every code
 slow_cold linearity bench finishes in 5 min 15 s. The 20 slow_cold mismatch
 samples still took 380 to 430 s each, four at a time, so the staircase runs
 with a relative tolerance of 1e-3. On the first 24 codes at slow_cold that
-read within 0.0005 LSB of the 20 ns run in 38 s against 59 s, over all
-256 codes at tt it moved no code by more than 0.0006 LSB, and it agreed with the DC sweep within 0.0062 LSB (INL) and
-0.0060 LSB (DNL) in 285 s.
+read within 0.0005 LSB of the 20 ns run in 38 s against 59 s. Over all 256
+codes at tt it moved no code by more than 0.0006 LSB and agreed with the DC
+sweep within 0.0062 LSB (INL) and 0.0060 LSB (DNL), in 285 s.
 
 2.14 Bit drivers with unmatched edges
 -------------------------------------
