@@ -770,6 +770,51 @@ droop (22 to 28 mV) and not to the drivers' timing. Faster drivers (2.9 to
 6.1 ns) gave the same 13.8 LSB, a crossing moved to mid-swing gave 13.6 LSB,
 and slower drivers (8.6 to 15.4 ns) kept the glitch and missed the edge row.
 
+2.15 VC floor
+-------------
+After a 255 to 0 step MC carries its current into SUM while VC slews down,
+SUM ends above DUMP, and the OTA holds VC near ground until the keep-alive
+sink drains SUM. At fast_hot VC fell to 3.5 mV, IREF to 37.7 mV, and the
+next 0 to 255 step overshot 61 % (review R21). A floor was built into the
+OTA: a half-width replica of MC at DUMP, set by a follower, gives a trip
+level, and a comparator with a 0.25 uA tail and a 7:1 pair turns on a 1 to
+3 uA SUM sink and a 3 uA clamp that holds VC up while SUM is above DUMP. The
+trip sits 25 to 29 mV under VC at code 0 at every corner. With the floor the
+step bench gave VC at least 211.8, 292.9 and 106.7 mV and IREF at least 68.5,
+61.6 and 84.4 mV (tt, slow_cold, fast_hot), and the second up step
+overshot 29.0, 21.4 and 41.1 % against 37.9, 29.0 and 61.4 %. Linearity,
+loop margin, start-up and carry settling moved by no more than 3.4 mV of VC
+margin and 0.5 degrees. Every version failed a slow_cold operating point,
+each from ``signoff sim`` of the benches named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Version
+     - Outcome
+   * - SUM sink gated by the comparator and by a SUM sense
+     - loop bench at slow_cold: gmin and source stepping failed at codes 2
+       and 16 and the transient fallback stopped with SUM 47 to 63 mV under
+       DUMP and VC at 0.22 V, so the margin read 0 degrees
+   * - SUM sink on the comparator alone
+     - loop bench met (78.2 degrees), but the OTA bench at slow_cold settled
+       on OUT at 0 V with out1 at VDD, a false point, and read 0 dB of gain
+   * - replica as a diode, follower removed
+     - at fast_hot the replica has about 0.1 V across it and is not
+       saturated, the trip rose above VC at code 0, the floor stayed on, the
+       code-0 offset rose from 0.77 to 1.60 LSB and VC fell to 90 mV
+   * - SUM sense on the short top switch, enable on the long device
+     - OTA bench met at every corner, but the slow_cold loop bench lost its
+       operating point from code 1 ("timestep too small"), and the narrow
+       off device leaked 7.3 nA at fast_hot
+
+The floor also chattered (the enable switched 2 to 8 times while VC was
+held), left a 0.7 to 1.0 uA bump at code 0 between 4.2 and 5 us after the
+step, and took the OTA to 13.96 uA at fast_hot against its 14 uA budget. It
+is not kept, and step_vc and step_iref stay listed at fast_hot. A
+comparator of lower gain without the string of minimum-length switches is
+the next candidate.
+
 2.16 VG rail on a full-scale step
 ---------------------------------
 On a 0 to 255 step at fast_hot the bit-7 gates rose within a few

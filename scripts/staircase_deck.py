@@ -11,6 +11,13 @@ CODES = tuple(range(255, -1, -1))
 STEP  = 2e-6
 EDGE  = 1e-9
 TMAX  = 100e-9
+RAMP  = 1e-6
+
+# Start-up. The run starts from a supply ramp out of a zero state and holds
+# code 255 for 50 us, the start-up limit, before its first reading. At -40 C
+# no gmin or source stepping finds the operating point of some mismatch
+# samples, and ngspice's transient operating point is not trusted.
+START_HOLD = 25
 
 # Long holds. At -40 C the codes under 16 settle slowly, because MC carries
 # so little current there (2 us left code 0 0.055 LSB short, 6 us within
@@ -29,7 +36,10 @@ def flips(code):
 
 def steps(code):
     """Hold of a code in grid steps of STEP."""
+    if code == CODES[0]:
+        return START_HOLD
     return SLOW_HOLD if code < SLOW_CODES or flips(code) >= SLOW_FLIPS else 1
+
 
 HEAD = """Husmo staircase: all 256 codes in one transient, read at the end of each hold
 * ==============================================================================
@@ -44,28 +54,31 @@ HEAD = """Husmo staircase: all 256 codes in one transient, read at the end of ea
 * and the values at the end of each hold, just before the next edge, are
 * written out as if they came from a DC sweep. At tt the transfer agrees with
 * the DC sweep of benches/linearity.sp within 0.01 LSB (doc/failures.rst
-* 2.13).
+* 2.13). The run starts from a supply ramp and holds code 255 for
+* {start_us:g} us before its first reading, because at -40 C no gmin or source
+* stepping finds the operating point of some mismatch samples.
 .include cells/husmo.spice
 
 .param vout_bias = {{vdd/2 + 0.1}}
 .param rbit      = 1k
-.func  lvl(b) {{vdd*b}}
+.func  lvl(b) {{b}}
 
-* supply, on a node named apart from the vectors written below
-vdd supply 0 {{vdd}}
+* supply ramp from zero, on a node named apart from the vectors written below
+vdd supply 0 pwl(0 0 {ramp:g} {{vdd}})
 
-* code, for the record, and the bits through the register's output resistance
+* code, for the record, and the bit levels, which scale with the supply
 """
 
 TAIL = """
-* reference sink, 20 uA with 50 MOhm and 0.5 pF of mirror output
+* reference sink, 20 uA with 50 MOhm and 0.5 pF of mirror output, scaled
+* with the supply and cut off near 0 V during the ramp (under 5 pA above 80 mV)
 vrefm ref refs 0
-iref  refs 0 20u
+biref refs 0 i = 20u*v(supply)/{{vdd}}*tanh(v(refs)/10m)
 rref  refs 0 50meg
 cref  refs 0 0.5p
 
 * next stage holding OUT
-vout  outs 0 {{vout_bias}}
+bout  outs 0 v = v(supply)*{{vout_bias/vdd}}
 rout  outs out 1k
 cout  out  0 2p
 
@@ -78,14 +91,14 @@ xdut supply 0 ref out b7 b6 b5 b4 b3 b2 b1 b0 husmo
 .control
 set wr_singlescale
 set wr_vecnames
-save v(level) i(vout) i(vrefm) v(xdut.vc) v(xdut.sum) v(xdut.dump) v(ref) v(supply)
+save v(level) i(bout) i(vrefm) v(xdut.vc) v(xdut.sum) v(xdut.dump) v(ref) v(supply)
 
 * The output grid steps by {step:g} s, and every hold ends on it, so
 * linearize leaves the value at each edge, the end of the hold before it.
 * The values at the ends of the holds move to a plot of their own whose
 * scale is the point number.
-tran {step:g} {stop:g} 0 {tmax:g}
-linearize v(level) i(vout) i(vrefm) v(xdut.vc) v(xdut.sum) v(xdut.dump) v(ref) v(supply)
+tran {step:g} {stop:g} 0 {tmax:g} uic
+linearize v(level) i(bout) i(vrefm) v(xdut.vc) v(xdut.sum) v(xdut.dump) v(ref) v(supply)
 set staircase = $curplot
 setplot new
 compose ends values {ends}
@@ -104,7 +117,7 @@ let index = 0
 while index < count
   let at = ends[index]
   let code[index]  = {{$staircase}}.level[at]
-  let iout[index]  = -{{$staircase}}.vout#branch[at]
+  let iout[index]  = -{{$staircase}}.bout#branch[at]
   let iref[index]  = {{$staircase}}.vrefm#branch[at]
   let vc[index]    = {{$staircase}}.xdut.vc[at]
   let vsum[index]  = {{$staircase}}.xdut.sum[at]
@@ -157,11 +170,13 @@ def wrapped(name, nodes, points):
 def deck():
     stop = ends()[-1] * STEP
     parts = [HEAD.format(hold_us=STEP * 1e6, slow_us=SLOW_HOLD * STEP * 1e6, slow_codes=SLOW_CODES,
-                         slow_flips=SLOW_FLIPS)]
+                         slow_flips=SLOW_FLIPS, start_us=START_HOLD * STEP * 1e6, ramp=RAMP)]
     parts.append(wrapped("vcode", "level 0", pwl(CODES)))
     for bit in range(7, -1, -1):
         levels = [f"{{lvl({(code >> bit) & 1})}}" for code in CODES]
-        parts.append(wrapped(f"vb{bit}", f"b{bit}s 0", pwl(levels)))
+        parts.append(wrapped(f"vb{bit}", f"b{bit}l 0", pwl(levels)))
+    parts.append("\n".join(f"bb{bit} b{bit}s 0 v = v(supply)*v(b{bit}l)" for bit in range(7, -1, -1)))
+    parts.append("\n* bits through the register's output resistance")
     parts.append("\n".join(f"rb{bit} b{bit}s b{bit} {{rbit}}" for bit in range(7, -1, -1)))
     marks = " ".join(str(mark) for mark in ends())
     parts.append(TAIL.format(step=STEP, stop=stop, tmax=TMAX, ends=marks))
