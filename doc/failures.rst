@@ -754,6 +754,19 @@ read within 0.0005 LSB of the 20 ns run in 38 s against 59 s. Over all 256
 codes at tt it moved no code by more than 0.0006 LSB and agreed with the DC
 sweep within 0.0062 LSB (INL) and 0.0060 LSB (DNL), in 285 s.
 
+Two of the 20 slow_cold mismatch samples (11 and 18) then failed at the
+staircase's first operating point. Dynamic gmin, true gmin and source
+stepping all failed, 100 gmin and source steps failed as well, and ngspice
+finished on its transient operating point, which the project does not
+accept (sample 11 read IREF at 43 mV there). The staircase now starts from
+a supply ramp out of a zero state, as the start-up bench does, with the
+reference sink, the bit levels and the output bias scaled with the supply,
+and holds code 255 for 50 us before its first reading. Both samples then ran
+without any gmin stepping (INL 0.436 and 0.533 LSB, 225 s and 236 s), and at
+tt the transfer moved by no more than 0.0005 LSB against the start from an
+operating point and agreed with the DC sweep within 0.0060 LSB (INL and DNL),
+in 202 s (direct ngspice runs of the deck on the sign-off netlists).
+
 2.14 Bit drivers with unmatched edges
 -------------------------------------
 The drivers pulled the switch gates down in 0.5 ns through NMOS devices with
