@@ -8,8 +8,10 @@ Above COLD_C the transfer is the DC sweep of benches/linearity.sp, which
 Newton crosses in a minute or two. Below it nearly every code step of that
 sweep needs gmin stepping, and the sweep runs for tens of minutes, so the
 transfer comes from the transient staircase of benches/staircase.sp instead
-(doc/failures.rst 2.13). Both decks write linearity.dat in one layout, and
-the figures are those of husmo.post linearity.
+(doc/failures.rst 2.13). Mismatch samples take the staircase at every
+corner (--staircase), because at tt the DC sweep of some samples ends on
+ngspice's transient operating point. Both decks write linearity.dat in one
+layout, and the figures are those of husmo.post linearity.
 """
 
 import argparse
@@ -26,9 +28,9 @@ STAIRCASE = ROOT / "benches" / "staircase.sp"
 COLD_C    = 0.0
 
 
-def deck_for(temperature):
+def deck_for(temperature, staircase=False):
     """The bench deck that gives the transfer at this temperature."""
-    return STAIRCASE if temperature < COLD_C else LINEARITY
+    return STAIRCASE if staircase or temperature < COLD_C else LINEARITY
 
 
 def corner_temperature():
@@ -62,11 +64,12 @@ def transfer(run, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m husmo.sweep", description="Husmo transfer of one sample")
-    parser.parse_args(argv)
+    parser.add_argument("--staircase", action="store_true", help="take the staircase at every temperature")
+    options = parser.parse_args(argv)
     figures = post.Figures("sweep")
     try:
         run = blocks.Run()
-        path = deck_for(corner_temperature())
+        path = deck_for(corner_temperature(), options.staircase)
         folder = transfer(run, path)
         post.linearity(folder, argparse.Namespace(), figures)
     except (blocks.BlockError, post.PostError, measure.MeasureError) as error:

@@ -13,6 +13,11 @@ def test_staircase_only_in_the_cold(temperature, deck):
     assert sweep.deck_for(temperature) == deck
 
 
+@pytest.mark.parametrize("temperature", [-40, 27, 125])
+def test_staircase_on_request(temperature):
+    assert sweep.deck_for(temperature, staircase=True) == sweep.STAIRCASE
+
+
 def test_both_decks_write_one_table():
     for path in (sweep.LINEARITY, sweep.STAIRCASE):
         text = path.read_text()
