@@ -213,6 +213,9 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
      - Drivers with an NMOS pass device from VG beside the PMOS pull-up and
        weaker pull-downs, so rise and fall match and each leg makes before
        it breaks; every transient post counts excursions on both sides.
+       The carry glitch and the step's edge rows stay missed and listed,
+       because VG droops with the drivers' charge and follows DUMP on a
+       full-scale step (``doc/failures.rst`` 2.14, 2.16).
      - ``step.edge_max_ns`` (at most 20), ``step.edge_ratio`` (at most 2),
        ``settling.glitch_lsb`` (at most 8), ``step.overshoot_pct`` (both
        sides), every corner; ``drivers.ratio`` on the drawn drivers
@@ -220,8 +223,10 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
      - After 255 to 0, VC fell to about 51 mV and the next up step
        overshot 78 %.
      - serious
-     - A floor on VC that holds in transients. Open (``doc/failures.rst``
-       2.15).
+     - A floor on VC that holds in transients was built and met the row
+       at every corner, but each of its four versions failed a slow_cold
+       operating point, so it is not kept. Open and listed
+       (``doc/failures.rst`` 2.15).
      - ``step.vc_min_mv`` (at least 100) after a 255 to 0 step, every corner
    * - R22
      - DUMP was held by a follower with positive load feedback, whose
