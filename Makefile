@@ -82,7 +82,7 @@ rules: gds
 
 signoff: decks gds
 	@git diff --quiet -- benches/function.sp || { echo "benches/function.sp differs from scripts/function_deck.py"; exit 1; }
-	@git diff --quiet -- benches/staircase.sp || { echo "benches/staircase.sp differs from scripts/staircase_deck.py"; exit 1; }
+	@git diff --quiet -- benches/staircase.sp benches/staircase_ramp.sp || { echo "benches/staircase*.sp differ from scripts/staircase_deck.py"; exit 1; }
 	@git diff --quiet -- cells/husmo_reg.spice || { echo "cells/husmo_reg.spice differs from scripts/reg_netlist.py"; exit 1; }
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 

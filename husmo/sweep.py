@@ -8,10 +8,14 @@ Above COLD_C the transfer is the DC sweep of benches/linearity.sp, which
 Newton crosses in a minute or two. Below it nearly every code step of that
 sweep needs gmin stepping, and the sweep runs for tens of minutes, so the
 transfer comes from the transient staircase of benches/staircase.sp instead
-(doc/failures.rst 2.13). Mismatch samples take the staircase at every
-corner (--staircase), because at tt the DC sweep of some samples ends on
-ngspice's transient operating point. Both decks write linearity.dat in one
-layout, and the figures are those of husmo.post linearity.
+(doc/failures.rst 2.13). The staircase starts from the operating point at
+code 255, and where ngspice finds that only by its transient fallback, the
+staircase of benches/staircase_ramp.sp starts from a supply ramp instead.
+With --fallback, as for the mismatch samples, a DC sweep that fails moves
+on to the staircase in the same way, because at tt the DC sweep of some
+samples ends on ngspice's transient operating point. Every deck writes
+linearity.dat in one layout, and the figures are those of husmo.post
+linearity. A failed attempt is reported on stderr and its folder is kept.
 """
 
 import argparse
@@ -25,12 +29,16 @@ from husmo import blocks, measure, post
 ROOT      = Path(__file__).resolve().parent.parent
 LINEARITY = ROOT / "benches" / "linearity.sp"
 STAIRCASE = ROOT / "benches" / "staircase.sp"
+RAMP      = ROOT / "benches" / "staircase_ramp.sp"
+METHODS   = {LINEARITY: 0, STAIRCASE: 1, RAMP: 2}
 COLD_C    = 0.0
 
 
-def deck_for(temperature, staircase=False):
-    """The bench deck that gives the transfer at this temperature."""
-    return STAIRCASE if staircase or temperature < COLD_C else LINEARITY
+def decks_for(temperature, fallback=False):
+    """The bench decks to try in turn at this temperature."""
+    if temperature < COLD_C:
+        return [STAIRCASE, RAMP]
+    return [LINEARITY, STAIRCASE, RAMP] if fallback else [LINEARITY]
 
 
 def corner_temperature():
@@ -54,28 +62,35 @@ def transfer(run, path):
                       lambda line: f".include {ROOT / 'cells' / 'husmo.spice'}", path)
     title = Path(path).read_text().splitlines()[0]
     deck = [title, f".include {run.header}", f".include {run.netlist}", *body, *control]
-    folder, _ = run.ngspice("transfer", "\n".join(deck) + "\n")
+    folder, _ = run.ngspice(path.stem, "\n".join(deck) + "\n")
     table = folder / "linearity.dat"
     if not table.is_file():
-        raise blocks.BlockError(f"{path.name} wrote no linearity.dat; see {folder / 'transfer.log'}")
+        raise blocks.BlockError(f"{path.name} wrote no linearity.dat; see {folder / (path.stem + '.log')}")
     shutil.copyfile(table, run.folder / "linearity.dat")
     return folder
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m husmo.sweep", description="Husmo transfer of one sample")
-    parser.add_argument("--staircase", action="store_true", help="take the staircase at every temperature")
+    parser.add_argument("--fallback", action="store_true", help="move on to the staircase where the DC sweep fails")
     options = parser.parse_args(argv)
     figures = post.Figures("sweep")
     try:
         run = blocks.Run()
-        path = deck_for(corner_temperature(), options.staircase)
-        folder = transfer(run, path)
+        decks = decks_for(corner_temperature(), options.fallback)
+        for path in decks:
+            try:
+                folder = transfer(run, path)
+                break
+            except blocks.BlockError as error:
+                if path == decks[-1]:
+                    raise
+                print(f"husmo.sweep: {path.name} failed, trying the next deck: {error}", file=sys.stderr)
         post.linearity(folder, argparse.Namespace(), figures)
     except (blocks.BlockError, post.PostError, measure.MeasureError) as error:
         print(f"husmo.sweep: failed: {error}", file=sys.stderr)
         return 1
-    figures.add("staircase", int(path == STAIRCASE))
+    figures.add("method", METHODS[path])
     figures.emit()
     return 0
 

@@ -6,20 +6,23 @@ import pytest
 from husmo import blocks, sweep
 
 
-@pytest.mark.parametrize("temperature, deck", [(-40, sweep.STAIRCASE), (-0.5, sweep.STAIRCASE),
-                                               (0, sweep.LINEARITY), (27, sweep.LINEARITY),
-                                               (125, sweep.LINEARITY)])
-def test_staircase_only_in_the_cold(temperature, deck):
-    assert sweep.deck_for(temperature) == deck
+@pytest.mark.parametrize("temperature, decks", [(-40, [sweep.STAIRCASE, sweep.RAMP]),
+                                                (-0.5, [sweep.STAIRCASE, sweep.RAMP]),
+                                                (0, [sweep.LINEARITY]), (27, [sweep.LINEARITY]),
+                                                (125, [sweep.LINEARITY])])
+def test_staircase_only_in_the_cold(temperature, decks):
+    assert sweep.decks_for(temperature) == decks
 
 
 @pytest.mark.parametrize("temperature", [-40, 27, 125])
-def test_staircase_on_request(temperature):
-    assert sweep.deck_for(temperature, staircase=True) == sweep.STAIRCASE
+def test_fallback_ends_on_the_ramp(temperature):
+    decks = sweep.decks_for(temperature, fallback=True)
+    assert decks[-2:] == [sweep.STAIRCASE, sweep.RAMP]
+    assert decks[0] == (sweep.STAIRCASE if temperature < 0 else sweep.LINEARITY)
 
 
 def test_both_decks_write_one_table():
-    for path in (sweep.LINEARITY, sweep.STAIRCASE):
+    for path in (sweep.LINEARITY, sweep.STAIRCASE, sweep.RAMP):
         text = path.read_text()
         assert "wrdata linearity.dat code iout vc vsum vdump viref vdd iref" in text, path
         assert ".include cells/husmo.spice" in text, path
