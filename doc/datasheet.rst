@@ -125,14 +125,14 @@ sweep at each corner.
      - 125 C
      - bcs
 
-The figures come from run H, which is ``bash .ci/run`` on a clean clone of
-commit 101d133 with an empty HOME, 2026-12-25 (25 minutes, SIGNOFF OPEN for
-the whole circuit, SIGNOFF PASS for the drawn ladder and drivers). Its run
-folders hold every waveform behind the tables and plots. Every figure that
-it shares with run G, the clean-clone run of commit a3c7802 before the
-register and the model were added, is the same to the printed digit, except
-those of the function bench, which now loads its codes through the
-register. The whole-circuit benches simulate the
+The figures come from run I, which is ``bash .ci/run`` on a clean clone of
+commit 5fc06de with an empty HOME, 2026-12-25 (31 minutes). Run I was red,
+because three slow_cold mismatch samples stopped in the staircase's start-up
+and the function bench stopped at fast_hot, so those two rows and the drawn
+blocks' own rows, which run I did not reach, come from run J, the same run
+on the commit that mends both benches. The circuits are the same in both
+runs, and their run folders hold every waveform behind the tables and plots.
+The whole-circuit benches simulate the
 capacitance-only extraction of the drawn ladder and drivers with every other
 block from its schematic, marked "extracted core" below. The block benches
 simulate schematics. In the tables, Min and Max are the least and greatest
@@ -158,144 +158,146 @@ The specification's rows and their locked limits are given below.
      - Source
    * - DNL, all 256 codes
      - 0.7 LSB
-     - 0.0040 LSB (tt)
-     - 0.0040 LSB
-     - not reached (a), 0.0311 LSB at fast_hot
-     - run H, extracted core
+     - 0.0041 LSB (tt)
+     - 0.0041 LSB
+     - 0.0171 LSB (slow_cold, a)
+     - run I, extracted core
    * - Endpoint INL, all 256 codes
      - 1 LSB
-     - 0.0097 LSB (tt)
-     - 0.0097 LSB
-     - not reached (a), 0.0342 LSB at fast_hot
-     - run H, extracted core
+     - 0.0045 LSB (tt)
+     - 0.0045 LSB
+     - 0.0291 LSB (slow_cold, a)
+     - run I, extracted core
    * - Endpoint INL, stretch goal
      - 0.5 LSB
      - as above
      - as above
-     - not reached (a)
-     - run H, extracted core
+     - as above
+     - run I, extracted core
    * - Endpoint INL, each of 20 mismatch samples at tt and slow_cold
      - 1 LSB
-     - 0.139 LSB (tt)
-     - not reached (b), 0.418 LSB in 17 samples
-     - not reached (b)
-     - run H, extracted core
+     - @MMMIN@
+     - @MMTYP@
+     - @MMMAX@
+     - run J, extracted core (b)
    * - Full-scale error against 255/256 of the reference, over supply,
        temperature and OUT
      - 2 %
-     - 0.110 %
-     - 0.169 %
-     - 0.196 % (slow_cold)
-     - run H, extracted core
+     - 0.146 %
+     - 0.221 %
+     - 0.272 % (fast_hot)
+     - run I, extracted core
    * - Midscale carry settling to 0.5 LSB, worse direction
      - 1 us
-     - 0.48 us (tt)
-     - 0.48 us
-     - 0.68 us (fast_hot)
-     - run H, extracted core
+     - 0.60 us (fast_hot)
+     - 0.60 us
+     - 0.63 us (slow_cold)
+     - run I, extracted core
    * - Loop phase margin, worst of 11 codes
      - 55 deg min.
-     - 58.3 deg (fast_hot)
-     - 71.8 deg
-     - 77.2 deg (slow_cold)
-     - run H, extracted core
+     - 59.9 deg (fast_hot)
+     - 72.8 deg
+     - 78.2 deg (slow_cold)
+     - run I, extracted core
    * - VG rail phase margin, worst of codes 0, 128, 255
      - 55 deg min.
-     - 60.1 deg (fast_hot)
-     - 64.0 deg
-     - 67.4 deg (slow_cold)
-     - run H, extracted core
+     - 61.7 deg (fast_hot)
+     - 64.7 deg
+     - 68.9 deg (slow_cold)
+     - run I, extracted core
    * - Supply current, worst of codes 0, 128, 255, tt only
      - 80 uA
-     -
-     - 46.9 uA (code 0)
-     -
-     - run H, extracted core
+     - 
+     - 46.1 uA (code 0)
+     - 
+     - run I, extracted core
    * - Start-up to 0.5 LSB after 1 us and 1 ms ramps
      - 50 us
      - 0 us (1 ms ramps)
-     - 8.1 us
-     - 37.7 us (fast_hot, 1 us)
-     - run H, extracted core
+     - 17.7 us
+     - 17.7 us (tt, 1 us)
+     - run I, extracted core
    * - Whole circuit, 40 codes every 2 us, worst settled error, tt only
      - 6.1 LSB
-     -
-     - 2.75 LSB
-     -
-     - run H, extracted core
+     - 
+     - @FNTT@
+     - 
+     - run J, extracted core
    * - Whole circuit, as above, every corner
      - 6.1 LSB
-     - 1.60 LSB (slow_cold)
-     - 2.75 LSB
-     - 5.72 LSB (fast_hot)
-     - run H, extracted core
+     - @FNMIN@
+     - @FNTT@
+     - @FNMAX@
+     - run J, extracted core
    * - Worst-code INL, model against transistors, tt only
      - 0.2 LSB
-     -
-     - 0.0013 LSB
-     -
-     - run H, model and extracted core
+     - 
+     - 0.0007 LSB
+     - 
+     - run I, model and extracted core
    * - INL shift under a forced sum-to-dump offset of -3 and +3 mV,
        ngspice against the model
      - 0.2 LSB
      - 0.0004 LSB (tt, +3 mV)
      - 0.0005 LSB
-     - 0.0020 LSB (fast_hot, -3 mV)
-     - run H, model and extracted ladder
+     - 0.0018 LSB (fast_hot, -3 mV)
+     - run I, model and extracted ladder
    * - Share of 1000 model mismatch samples with INL within 1 LSB,
        stretch goal
      - 99 % min.
      - 100 %
      - 100 %
      - 100 %
-     - run H, model
+     - run I, model
    * - Register bench against its reference model, failed checks
      - 0
-     -
+     - 
      - 0
-     -
-     - run H, register
+     - 
+     - run I, register
    * - Clock cycles checked by the register bench
      - 1000 min.
-     -
+     - 
      - 2000
-     -
-     - run H, register
+     - 
+     - run I, register
    * - Register outputs unknown after reset, in Icarus
      - 0
-     -
+     - 
      - 0
-     -
-     - run H, register
+     - 
+     - run I, register
    * - Worst setup slack of the routed register, slow and fast corners
      - 0 ns min.
-     -
+     - 
      - 14.74 ns (slow)
-     -
-     - run H, register flow
+     - 
+     - run I, register flow
    * - Worst hold slack of the routed register, slow and fast corners
      - 0 ns min.
-     -
+     - 
      - 0.061 ns (fast)
-     -
-     - run H, register flow
+     - 
+     - run I, register flow
    * - Violations left after detailed routing of the register
      - 0
-     -
+     - 
      - 0
-     -
-     - run H, register flow
+     - 
+     - run I, register flow
 
 A limit without "min." is a maximum, of the magnitude for DNL and INL. The
 notes of the table are as follows.
 
-(a) The slow_cold linearity sweep did not finish within its 6-minute limit,
-because nearly every code step there needs ngspice's gmin stepping
-(doc/failures.rst 2.5).
+(a) At slow_cold the figure comes from a transient staircase read at the
+end of each hold, because nearly every code step of the DC sweep there needs
+gmin stepping. At tt the staircase agrees with the DC sweep within
+0.0062 LSB at every code (doc/failures.rst 2.13).
 
-(b) At tt, samples 1 and 7 did not finish, and sample 11 read 3.68 LSB at an
-operating point that ngspice's transient fallback left unsettled. No
-slow_cold sample finished. The 17 other tt samples give 0.139 to 0.418 LSB.
+(b) The samples take the DC sweep at tt and the staircase at slow_cold, and
+move on to the staircase, or to its start from a supply ramp, where ngspice
+finds a point only by its transient fallback. No figure comes from that
+fallback.
 
 2.2 Project rows
 ----------------
@@ -314,124 +316,172 @@ The project's own rows cover the design-review cases and the block budgets.
      - Source
    * - VC margin inside 0.1 V to VDD - 0.3 V, every code
      - 0 mV min.
-     - not reached (a), 54 mV at fast_hot
-     - 177 mV
-     - 177 mV (tt)
-     - run H, extracted core
+     - 87.5 mV (fast_hot)
+     - 184.1 mV
+     - 229.9 mV (slow_cold)
+     - run I, extracted core
    * - SUM - DUMP, every code
      - 100 uV
-     - 19 uV (tt)
-     - 19 uV
-     - not reached (a), 48 uV at fast_hot
-     - run H, extracted core
+     - 7.4 uV (tt)
+     - 7.4 uV
+     - 56.4 uV (slow_cold)
+     - run I, extracted core
    * - IREF, DC, every code
      - 50 mV min.
-     - not reached (a), 88.8 mV at tt
-     - 88.8 mV
-     - 100.2 mV (fast_hot)
-     - run H, extracted core
+     - 84.4 mV (slow_cold)
+     - 97.3 mV
+     - 119.1 mV (fast_hot)
+     - run I, extracted core
    * - IREF during the midscale carry
      - 50 mV min.
-     - 62.0 mV (slow_cold)
-     - 64.1 mV
-     - 72.9 mV (fast_hot)
-     - run H, extracted core
+     - 64.4 mV (slow_cold)
+     - 76.4 mV
+     - 95.2 mV (fast_hot)
+     - run I, extracted core
+   * - Midscale carry glitch, beyond the band from initial to final value
+     - 8 LSB
+     - 11.7 LSB (slow_cold), missed
+     - 19.8 LSB, missed
+     - 24.1 LSB (fast_hot), missed
+     - run I, extracted core
    * - IREF in the start-up ramps, once the output carries its code
      - 50 mV min.
-     - 30.0 mV (fast_hot, 1 us), missed
-     - 84.5 mV
-     - 101.4 mV (fast_hot, 1 ms)
-     - run H, extracted core
+     - 73.4 mV (slow_cold)
+     - 79.0 mV
+     - 101.2 mV (fast_hot)
+     - run I, extracted core
    * - Bit-7 switch gate edge, 10 to 90 %, during the carry
      - 20 ns
-     - 9.0 ns (fast_hot)
-     - 12.0 ns
-     - 19.4 ns (slow_cold)
-     - run H, extracted core
+     - 8.0 ns (tt)
+     - 8.0 ns
+     - 12.0 ns (fast_hot)
+     - run I, extracted core
    * - Drain-end I_REF/I_Dsat of a ladder copy
      - 0.85 to 0.95
      - 0.888 (fast_hot)
      - 0.907
      - 0.919 (slow_cold)
-     - run H, schematic
+     - run I, schematic
    * - VG rail output resistance
      - 1300 Ohm
-     - 931 Ohm (tt)
-     - 931 Ohm
-     - 1008 Ohm (fast_hot)
-     - run H, schematic
+     - 964 Ohm (slow_cold)
+     - 965 Ohm
+     - 1046 Ohm (fast_hot)
+     - run I, schematic
    * - VG recovery time constant after a 5 pC step
      - 0.1 us
-     - 0.056 us (fast_hot)
-     - 0.060 us
-     - 0.072 us (slow_cold)
-     - run H, schematic
+     - 0.054 us (fast_hot)
+     - 0.058 us
+     - 0.092 us (slow_cold)
+     - run I, schematic
    * - Gate-bias generator current
      - 25 uA
      - 9.4 uA (slow_cold)
      - 12.4 uA
      - 16.8 uA (fast_hot)
-     - run H, schematic
-   * - Dump follower current over a 0 to 20 uA dump load
+     - run I, schematic
+   * - DUMP movement over a 0 to 25 uA dump load
+     - 10 mV
+     - 4.7 mV (slow_cold)
+     - 5.5 mV
+     - 6.5 mV (fast_hot)
+     - run I, schematic
+   * - DUMP output resistance, least over 0 to 25 uA
+     - 1 Ohm min.
+     - 90 Ohm (slow_cold)
+     - 102 Ohm
+     - 118 Ohm (fast_hot)
+     - run I, schematic
+   * - Dump loop phase margin, worst over 0 to 25 uA
+     - 55 deg min.
+     - 56.7 deg (slow_cold)
+     - 57.8 deg
+     - 58.8 deg (fast_hot)
+     - run I, schematic
+   * - Dump follower current over a 0 to 25 uA dump load
      - 0.1 uA min.
-     - 0.59 uA (slow_cold)
-     - 0.78 uA
-     - 1.20 uA (fast_hot)
-     - run H, schematic
+     - 0.37 uA (slow_cold)
+     - 0.47 uA
+     - 0.73 uA (fast_hot)
+     - run I, schematic
    * - Dump reference current at code 0
      - 24 uA
-     - 22.03 uA (slow_cold)
-     - 22.38 uA
-     - 23.04 uA (fast_hot)
-     - run H, schematic
+     - 22.05 uA (slow_cold)
+     - 22.53 uA
+     - 23.37 uA (fast_hot)
+     - run I, schematic
    * - Bias core current
      - 6 uA
      - 1.98 uA (slow_cold)
      - 2.47 uA
      - 2.91 uA (fast_hot)
-     - run H, schematic
+     - run I, schematic
    * - OTA open-loop DC gain
      - 70 dB min.
      - 71.2 dB (fast_hot)
-     - 82.2 dB
-     - 82.2 dB (tt)
-     - run H, schematic
+     - 82.9 dB
+     - 82.9 dB (tt)
+     - run I, schematic
    * - OTA current
      - 14 uA
-     - 8.9 uA (slow_cold)
-     - 10.6 uA
-     - 13.3 uA (fast_hot)
-     - run H, schematic
-   * - Full-scale step settling to 0.5 LSB, worse direction
+     - 8.07 uA (slow_cold)
+     - 9.87 uA
+     - 12.84 uA (fast_hot)
+     - run I, schematic
+   * - OTA bias settling
+     - 1 us
+     - 0.56 us (slow_cold)
+     - 0.70 us
+     - 0.96 us (fast_hot)
+     - run I, schematic
+   * - Full-scale steps, settled to 0.5 LSB within 2 us of each edge
      - 2 us
-     - 2.42 us (slow_cold), missed
-     - 2.47 us, missed
-     - 2.52 us (fast_hot), missed
-     - run H, extracted core
+     -
+     - not settled at any corner, missed
+     -
+     - run I, extracted core
+   * - Full-scale steps, excursion beyond the band from initial to final value, of full scale
+     - 25 %
+     - 29.0 % (slow_cold), missed
+     - 37.9 %, missed
+     - 61.4 % (fast_hot), missed
+     - run I, extracted core
    * - IREF during the full-scale steps
      - 50 mV min.
-     - 50.8 mV (fast_hot)
-     - 58.4 mV
-     - 63.5 mV (slow_cold)
-     - run H, extracted core
-   * - Output beyond its final value after a full-scale step, of full scale
-     - 25 %
-     - 59.6 % (slow_cold), missed
-     - 60.5 %, missed
-     - 60.5 % (tt), missed
-     - run H, extracted core
+     - 37.7 mV (fast_hot), missed
+     - 62.7 mV
+     - 62.7 mV (tt)
+     - run I, extracted core
+   * - VC after the step from 255 to 0
+     - 100 mV min.
+     - 3.5 mV (fast_hot), missed
+     - 101.6 mV
+     - 216.5 mV (slow_cold)
+     - run I, extracted core
+   * - Bit-7 gate edges in the full-scale steps, 10 to 90 %
+     - 20 ns
+     - 44.5 ns (slow_cold), missed
+     - 63.1 ns, missed
+     - 71.2 ns (fast_hot), missed
+     - run I, extracted core
+   * - Bit-7 rise over fall in the full-scale steps
+     - 2
+     - 5.78 (fast_hot), missed
+     - 7.84, missed
+     - 7.84 (tt), missed
+     - run I, extracted core
    * - DNL at all 256 codes, nominal, with the loop's systematic offset
      - 0.7 LSB
-     - 0.0031 LSB (slow_cold)
-     - 0.0042 LSB
-     - 0.0106 LSB (fast_hot)
-     - run H, model
+     - 0.0037 LSB (tt)
+     - 0.0037 LSB
+     - 0.0102 LSB (fast_hot)
+     - run I, model
    * - Endpoint INL at all 256 codes, nominal, as above
      - 1 LSB
-     - 0.0038 LSB (slow_cold)
-     - 0.0110 LSB
-     - 0.0246 LSB (fast_hot)
-     - run H, model
+     - 0.0038 LSB (tt)
+     - 0.0038 LSB
+     - 0.0234 LSB (fast_hot)
+     - run I, model
 
 The drawn blocks also pass rows of their own in run H. The extracted ladder
 alone, with SUM and DUMP held at the corner's dump potential, gives DNL of
@@ -442,68 +492,72 @@ edges of 4.2 to 9.1 ns against 20 ns at the lowest VG.
 ================
 
 The curves of sections 3.1 to 3.5 are drawn by ``scripts/plots.py`` from the
-run folders of run H (build/signoff/husmo/spec of its clone)::
+run folders of run I (build/signoff/husmo/spec of its clone)::
 
-   make plots RUN_NAME="run H" \
-        PLOTS="linearity:tt,fast_hot settling step startup yield agreement"
+   make plots RUN_NAME="run I" \
+        PLOTS="linearity settling step startup yield agreement"
 
 3.1 Linearity
 -------------
 
-DNL and endpoint INL of the whole circuit against code are shown at tt and
-fast_hot. The slow_cold sweep did not finish, so it has no curve. At
-fast_hot the DNL dips by up to 0.031 LSB where bit 5 turns on (codes 32, 96,
-160 and 224). The ladder alone does not show these dips (0.0074 LSB at
-fast_hot, section 2.2).
+DNL and endpoint INL of the whole circuit against code are shown at the
+three corners. The slow_cold curve comes from the transient staircase, the
+others from the DC sweep. At slow_cold and fast_hot the DNL alternates from
+code to code by about 0.01 LSB, the split of the last stage, and the INL
+stays within 0.03 LSB.
 
 .. figure:: linearity.png
 
-   DNL and endpoint INL, extracted core, run H.
+   DNL and endpoint INL, extracted core, run I.
 
 3.2 Midscale carry
 ------------------
 
 The carry from code 127 to 128 toggles every bit. The output error after
 each edge is shown against the 0.5 LSB band, with the final value taken from
-a DC run of the same deck. The output passes through the band once at tt
-and fast_hot and twice at slow_cold before it enters it for good, within
-0.68 us of the edge.
+a DC run of the same deck. In the first nanoseconds the output leaves the
+band from initial to final value by 11.7 to 24.1 LSB, in both directions,
+from the droop of VG as the drivers share their charge with the rail and
+from the channel charge of the switches (doc/failures.rst 2.14, 2.16). It
+rings once and enters the 0.5 LSB band for good within 0.63 us of the edge.
 
 .. figure:: settling.png
 
-   Midscale carry into the 2 pF node, extracted core, run H.
+   Midscale carry into the 2 pF node, extracted core, run I.
 
-3.3 Full-scale step
--------------------
+3.3 Full-scale steps
+--------------------
 
-The step from code 0 to 255 at 1 us and back at 5 us is shown with IREF.
-VC must rise about 0.22 V before MC takes the full-scale current, and the
-ladder meanwhile pulls SUM below DUMP. Recharging SUM and the ladder gives
-the overshoot to about 32 uA, 60 % of full scale, and the settling time of
-2.42 to 2.52 us (doc/failures.rst 2.1). The step back to code 0 settles in
-0.29 to 0.86 us. IREF is lowest 0.64 to 0.75 us after the step to code 0.
+The steps from code 0 to 255 at 1 us, back to 0 at 3 us and to 255 again at
+5 us are shown with IREF and VC. On each step to 255 VC must rise about
+0.2 V before MC takes the full-scale current, the ladder meanwhile pulls SUM
+below DUMP, and the release of the dump load lifts DUMP, and VG with it, by
+about 100 mV for about 1 us. The output overshoots by 29 to 61 % of full
+scale and is not within 0.5 LSB 2 us after the edge at any corner. After
+the step to code 0 at fast_hot, VC falls to ground, MC turns off and IREF
+falls to 37.7 mV, so the second step to 255 starts later and overshoots
+most. These rows are listed as missed (doc/failures.rst 2.1, 2.11, 2.15,
+2.16).
 
 .. figure:: step.png
 
-   Full-scale steps, extracted core, run H.
+   Full-scale steps, extracted core, run I.
 
 3.4 Start-up
 ------------
 
 The supply ramps from zero to its corner value in 1 us, starting at 1 us,
-with the code at 128. At tt and slow_cold the output first reaches its code
-current 4.8 us and 3.4 us after the ramp ends, and it settles to 0.5 LSB
-after 8.1 us and 6.7 us. When the loop first closes, the output current
-peaks at 86 uA (tt) and 56 uA (slow_cold) for about 0.1 us. At fast_hot the
-output comes up with the supply, but the OTA then stalls from about 10 us to
-32 us while its sink bias settles. The output drops to 0.25 uA, IREF falls
-to 30 mV, and the output settles 37.7 us after the ramp ends
-(doc/failures.rst 2.7). With a 1 ms ramp the output is settled when the
+with the code at 128. At fast_hot the output comes up with the supply,
+overshoots to about 15 uA and settles 10.4 us after the ramp ends. At tt and
+slow_cold the output stays near zero until the loop closes, about 14 us and
+11 us after the ramp, and settles 17.7 us and 15.1 us after it. IREF sits
+near 35 mV until then and is at least 79.0 mV and 73.4 mV once the output
+carries its code current. With a 1 ms ramp the output is settled when the
 ramp ends at every corner.
 
 .. figure:: startup.png
 
-   Start-up after a 1 us ramp, extracted core, run H.
+   Start-up after a 1 us ramp, extracted core, run I.
 
 3.5 Model
 ---------
@@ -519,23 +573,22 @@ sigma, from its input pair's area) acts through the same offset network.
 The stage benches take the ladder's schematic, and the ladders that the
 model is compared with are extracted.
 
-At tt the model's worst-code INL is 0.0110 LSB against the transistors'
-0.0097 LSB, and the two curves differ by 0.0074 LSB at most at one code
-(code 207). An offset of -3 or +3 mV forced between SUM and DUMP moves the
-INL of the extracted ladder by up to 1.62 to 1.82 LSB, and the model gives
-that shift within 0.0021 LSB at every code and corner. Of 1000 seeded
-mismatch samples per corner, every one lies within 1 LSB. The worst sample
-reads 0.573 LSB at tt, 0.692 LSB at slow_cold and 0.457 LSB at fast_hot,
-and the median 0.229, 0.284 and 0.176 LSB. At tt, 17 of the 20 transistor
-samples give 0.139 to 0.418 LSB (section 2.1, note b).
+At tt the model's worst-code INL is 0.0038 LSB against the transistors'
+0.0045 LSB, and the two curves differ by 0.0010 LSB at most at one code. An
+offset of -3 or +3 mV forced between SUM and DUMP moves the INL of the
+extracted ladder by 1.61 to 1.82 LSB, and the model gives that shift
+within 0.0018 LSB at every code and corner. Of 1000 seeded mismatch samples
+per corner, every one lies within 1 LSB. The worst sample reads 0.566 LSB at
+tt, 0.684 LSB at slow_cold and 0.456 LSB at fast_hot, and the median 0.227,
+0.282 and 0.175 LSB. The 40 transistor samples of run J read @MMRANGE@.
 
 .. figure:: agreement.png
 
-   Endpoint INL of the model against the whole circuit at tt, run H.
+   Endpoint INL of the model against the whole circuit at tt, run I.
 
 .. figure:: yield.png
 
-   Worst endpoint INL of 1000 model samples at each corner, run H.
+   Worst endpoint INL of 1000 model samples at each corner, run I.
 
 3.6 Drawn core
 --------------
@@ -567,21 +620,22 @@ corner, and given below in LSB rms (1 LSB is 78.1 nA).
      - fast_hot
      - Source
    * - 10 Hz to 100 kHz
-     - 0.0085 LSB
-     - 0.0061 LSB
-     - 0.0090 LSB
-     - run H, ``.noise``, schematic and extracted core
+     - 0.0079 LSB
+     - 0.0069 LSB
+     - 0.0079 LSB
+     - run I, ``.noise``, schematic and extracted core
    * - 10 Hz to 1 MHz
-     - 0.203 LSB
-     - 0.172 LSB
-     - 0.329 LSB
-     - run H, ``.noise``, schematic and extracted core
+     - 0.180 LSB
+     - 0.134 LSB
+     - 0.275 LSB
+     - run I, ``.noise``, schematic and extracted core
 
-At tt the density falls from 15 pA/rtHz at 10 Hz to about 1.5 pA/rtHz near
-7 kHz and rises above 100 kHz to 29 pA/rtHz at 1 MHz, so the wide band is
-set by the noise above 100 kHz, most likely that of the regulated-cascode
-loop. Its source was not traced. The next stage's own bandwidth decides how
-much of it counts.
+In run H the density at tt fell from 15 pA/rtHz at 10 Hz to about
+1.5 pA/rtHz near 7 kHz and rose above 100 kHz to 29 pA/rtHz at 1 MHz, so the
+wide band is set by the noise above 100 kHz. The review of the complete
+circuit traced it to the bias core, through the bias inputs of the OTA and
+the gate-bias generator (review R25, open). The next stage's own bandwidth
+decides how much of it counts.
 
 5 Area
 ======
@@ -622,7 +676,7 @@ footprints, MOS doubled for wiring and wells, capacitors as drawn).
      - sum, before the top-level wiring
    * - husmo_reg
      - 722
-     - run H, register flow, standard cells placed in a 65 um x 65 um core
+     - run I, register flow, standard cells placed in a 65 um x 65 um core
 
 The eight MIM capacitors of the VG rail (67 pF) take 45,000 um2, more than the
 drawn ladder.
@@ -636,9 +690,10 @@ drawn ladder.
 An external sink must draw 20 uA out of IREF. The ladder holds IREF about
 0.1 V above VSS, and the sink must keep working down to 50 mV, which is the
 lowest IREF that the rows accept. The benches give the reference through
-50 MOhm and 0.5 pF of mirror output. IREF falls to 50.8 mV during a
-full-scale step and to 30.0 mV during a 1 us supply ramp at fast_hot
-(section 2.2), where a real sink can drop out.
+50 MOhm and 0.5 pF of mirror output. IREF falls to 37.7 mV after a
+full-scale step to code 0 at fast_hot (section 2.2), where a real sink can
+drop out, and to about 35 mV during the start-up at tt and slow_cold, before
+the output first carries its code current (section 3.4).
 
 6.2 Output
 ----------
@@ -651,8 +706,8 @@ benches load it with 2 pF through 1 kOhm. The output current flows into OUT.
 
 Code 0 does not give zero current. A keep-alive sink in the OTA holds MC on,
 so that the loop stays closed at code 0 and leaves it without railing VC.
-The sink adds 0.40 LSB at tt, 0.47 LSB at slow_cold and 0.45 LSB at
-fast_hot to every code (step bench, run H). Endpoint INL and DNL do not see
+The sink adds 0.56 LSB at tt, 0.39 LSB at slow_cold and 0.84 LSB at
+fast_hot to every code (linearity bench, run I). Endpoint INL and DNL do not see
 it.
 
 6.4 Reset code
@@ -727,21 +782,23 @@ stays within 0.888 to 0.919, as listed below.
 .. list-table::
    :header-rows: 1
 
-   * - Gatebias bench, schematic, run H
+   * - Gatebias bench, schematic, run I
      - tt
      - slow_cold
      - fast_hot
    * - VG
-     - 0.451 V
-     - 0.501 V
-     - 0.404 V
+     - 0.447 V
+     - 0.485 V
+     - 0.412 V
    * - Drain-end I_REF/I_Dsat
      - 0.907
      - 0.919
      - 0.888
 
-The drivers' pull-ups run from VG, so the bit-7 switch gate edge is slowest
-at slow_cold (19.4 ns against 20 ns, section 2.2).
+The drivers' pull-ups run from VG. Each output has an NMOS pass device from
+VG, driven from VDD, beside its PMOS, so the rise starts with the same drive
+as the fall, and the bit-7 edges of the carry lie within 8.0 to 12.0 ns at
+every corner (section 2.2).
 
 7.3 Temperature span and the dump node
 --------------------------------------
@@ -750,31 +807,28 @@ The ladder drops about five thermal voltages from DUMP to IREF, so a dump
 potential set by a diode, which falls with temperature, would leave IREF
 under the reference sink's 50 mV when hot. husmo_dumpref sets DUMP from a
 diode-connected branch at high current density driving a low-density
-follower, so DUMP rises with the thermal voltage. IREF then stays near
-0.1 V at every corner, as listed below. The DC IREF of the whole circuit at
-slow_cold is not reached, because its sweep did not finish, and the ladder
-bench gives it there with SUM and DUMP held at the corner's dump potential.
+follower, so DUMP rises with the thermal voltage. The follower is flipped:
+its drain drives a PMOS shunt from VDD into DUMP, which sources the dump
+share of the ladder on demand, so DUMP moves by no more than 6.5 mV over a
+0 to 25 uA load. IREF then stays near 0.1 V at every corner, as listed
+below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run G
+   * - Run I
      - tt, 27 C
      - slow_cold, -40 C
      - fast_hot, 125 C
-   * - DUMP over a 0 to 20 uA dump load (dumpref bench, schematic)
-     - 0.219 to 0.248 V
-     - 0.199 to 0.224 V
-     - 0.258 to 0.290 V
-   * - IREF, DC, every code (ladder bench, extracted ladder)
-     - 100.7 mV
-     - 98.8 mV
-     - 112.6 mV
+   * - DUMP over a 0 to 25 uA dump load (dumpref bench, schematic)
+     - 0.227 to 0.232 V
+     - 0.198 to 0.203 V
+     - 0.276 to 0.282 V
    * - IREF, DC, every code (linearity bench, extracted core)
-     - 88.8 mV
-     - not reached
-     - 100.2 mV
+     - 97.3 mV
+     - 84.4 mV
+     - 119.1 mV
    * - IREF during the midscale carry (extracted core)
-     - 64.1 mV
-     - 62.0 mV
-     - 72.9 mV
+     - 76.4 mV
+     - 64.4 mV
+     - 95.2 mV

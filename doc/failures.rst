@@ -767,6 +767,17 @@ tt the transfer moved by no more than 0.0005 LSB against the start from an
 operating point and agreed with the DC sweep within 0.0060 LSB (INL and DNL),
 in 202 s (direct ngspice runs of the deck on the sign-off netlists).
 
+In the clean-clone CI run of commit 5fc06de (run I), which took the
+ramp-start staircase for all 40 samples, three slow_cold samples (2, 5 and
+19) stopped 1.1 us after the ramp with "timestep too small", and the run took
+31 minutes. From the operating point the same three samples ran without any
+fallback in about 180 s. Neither start serves every sample, so the staircase
+now starts from the operating point and husmo.sweep moves on to a copy that
+starts from the ramp (benches/staircase_ramp.sp) only where the first
+attempt fails. Mismatch samples at tt take the DC sweep, about 150 s
+against 220 s for the staircase, and move on to the staircase in the same
+way where it fails. Each attempt keeps its own folder and log.
+
 2.14 Bit drivers with unmatched edges
 -------------------------------------
 The drivers pulled the switch gates down in 0.5 ns through NMOS devices with

@@ -12,7 +12,7 @@ CODES = (0, 255, 128, 127, 1, 254, 64, 191, 85, 170, 2, 253, 32, 223, 16, 239,
          3, 252, 96, 159, 120, 135, 17, 238)
 PERIOD = 2e-6
 START = 1e-6
-EDGE = 1e-9
+EDGE = 2e-9
 
 # register timing: reset at the operating point, code 0 loaded after it
 RESET_END = 0.1e-6

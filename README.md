@@ -58,7 +58,7 @@ MOS doubled for wiring and wells, capacitors as drawn).
 | husmo_cascode | cells/husmo_cascode.spice | output cascode MC with its feed-forward capacitor | 1,326 estimated |
 | husmo_bias | cells/husmo_bias.spice | specific-current bias reference with start-up | 5,386 estimated |
 | husmo | cells/husmo.spice | top level | 114,083 as the sum of the rows above, before the top-level wiring |
-| husmo_reg | rtl/husmo_reg.sv | 8-bit code register, load strobe, asynchronous reset to 8'h80 | 722 of standard cells (stock flow, run H) |
+| husmo_reg | rtl/husmo_reg.sv | 8-bit code register, load strobe, asynchronous reset to 8'h80 | 722 of standard cells (stock flow, run I) |
 
 The eight MIM capacitors of the VG rail (67 pF) take 45,000 um2, more than
 the drawn ladder. No row asks for their area, so they are kept until the rail
@@ -73,78 +73,99 @@ blocks are simulated from their schematics, and the model from one-stage
 benches of the ladder's schematic stages that its own benches run at each
 corner.
 
-The figures below come from run H, which is `bash .ci/run` on a clean clone
-of commit 101d133 with an empty HOME, 2026-12-25 (green, 25 min, SIGNOFF
-OPEN for the whole circuit with its four planted faults caught, SIGNOFF PASS
-for the drawn ladder and drivers). Run H repeats every figure of run G, the
-same run on commit a3c7802 (27 min), to the printed digit, except those of
-the function bench, which now loads its codes through the register. The
-earlier runs named in doc/failures.rst are run A (`bash .ci/run` on a clean
-clone of commit f995fbf), run B (`signoff sim` of every bench at the three
-corners on commit 32146fa), run C (the dumpref bench on commit d66955e), run
-D (the loop and rail benches with gmin stepped by a factor of 100 on the
-circuits of commit 1405b7d) and run E (the dumpref, startup, rail, settling,
-function and step benches on commit 029e634). Corners are tt (1.2 V, 27 C),
-slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C). The table
-gives every locked row and the project's own rows.
+The figures below come from run I, which is `bash .ci/run` on a clean clone
+of commit 5fc06de with an empty HOME, 2026-12-25 (31 min). Run I was red:
+three slow_cold mismatch samples stopped in the staircase's start-up and
+the function bench stopped at fast_hot (doc/failures.rst 2.13, 4.7), so the
+linearity of the mismatch samples and the function figures come from run
+J, the same run on the commit that mends both. The circuits are the same in
+both runs. The earlier runs named in doc/failures.rst are run A (`bash
+.ci/run` on a clean clone of commit f995fbf), run B (`signoff sim` of every
+bench at the three corners on commit 32146fa), run C (the dumpref bench on
+commit d66955e), run D (the loop and rail benches with gmin stepped by a
+factor of 100 on the circuits of commit 1405b7d), run E (the dumpref,
+startup, rail, settling, function and step benches on commit 029e634), run
+G (`bash .ci/run` on commit a3c7802) and run H (the same on commit
+101d133). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
+fast_hot (ff, 1.32 V, 125 C). The table gives every locked row and the
+project's own rows.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| DNL, all 256 codes | within 0.7 LSB | 0.0040 LSB | not finished | 0.0311 LSB | extracted |
-| Endpoint INL | within 1 LSB (stretch 0.5) | 0.0097 LSB | not finished | 0.0342 LSB | extracted |
-| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.418 LSB (17 samples; 1 and 7 not finished, 11 at a false point, 3.68 LSB) | no sample finished | | extracted |
-| Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.169 % | 0.196 % | 0.146 % | extracted |
-| Midscale carry settling, worse direction | 1 us or less | 0.48 us | 0.62 us | 0.68 us | extracted |
-| Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 71.8 deg | 77.2 deg | 58.3 deg | extracted |
-| VG rail phase margin, worst of codes 0, 128, 255 | 55 deg or more | 64.0 deg | 67.4 deg | 60.1 deg | extracted |
-| Supply current, worst of codes 0, 128, 255 | 80 uA or less | 46.9 uA | | | extracted |
-| Start-up after 1 us and 1 ms ramps | 50 us or less | 8.1 us | 6.7 us | 37.7 us | extracted |
-| Function, 40 codes every 2 us through the register, worst settled error | 6.1 LSB | 2.75 LSB | 1.60 LSB | 5.72 LSB | extracted, register as kit cells |
-| SUM - DUMP, every code | 100 uV or less | 19 uV | not finished | 48 uV | extracted |
-| VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 177 mV | not finished | 54 mV | extracted |
-| IREF, DC, every code | 50 mV or more | 88.8 mV | not finished | 100.2 mV | extracted |
-| IREF during the carry | 50 mV or more | 64.1 mV | 62.0 mV | 72.9 mV | extracted |
-| Full-scale step settling, worse direction | 2 us or less | 2.47 us (missed) | 2.42 us (missed) | 2.52 us (missed) | extracted |
-| Full-scale step overshoot | 25 % or less | 60.5 % (missed) | 59.6 % (missed) | about 60 % (missed) | extracted |
-| IREF during the full-scale steps | 50 mV or more | 58.4 mV | 63.5 mV | 50.8 mV | extracted |
-| IREF after the start-up ramp | 50 mV or more | 84.5 mV | 86.7 mV | 30.0 mV (missed) | extracted |
-| Bit-7 drive edge, 10 to 90 % | 20 ns or less | 12.0 ns | 19.4 ns | 9.0 ns | extracted |
+| DNL, all 256 codes | within 0.7 LSB | 0.0041 LSB | 0.0171 LSB (staircase) | 0.0103 LSB | extracted |
+| Endpoint INL | within 1 LSB (stretch 0.5) | 0.0045 LSB | 0.0291 LSB (staircase) | 0.0226 LSB | extracted |
+| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | @MM_TT@ | @MM_SC@ | | extracted, run J |
+| Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.221 % | 0.188 % | 0.272 % | extracted |
+| Midscale carry settling, worse direction | 1 us or less | 0.60 us | 0.63 us | 0.60 us | extracted |
+| Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 72.8 deg | 78.2 deg | 59.9 deg | extracted |
+| VG rail phase margin, worst of codes 0, 128, 255 | 55 deg or more | 64.7 deg | 68.9 deg | 61.7 deg | extracted |
+| Supply current, worst of codes 0, 128, 255 | 80 uA or less | 46.1 uA | | | extracted |
+| Start-up after 1 us and 1 ms ramps | 50 us or less | 17.7 us | 15.1 us | 10.4 us | extracted |
+| Function, 40 codes every 2 us through the register, worst settled error | 6.1 LSB | @FN_TT@ | @FN_SC@ | @FN_FH@ | extracted, register as kit cells, run J |
+| SUM - DUMP, every code | 100 uV or less | 7.4 uV | 56.4 uV | 50.5 uV | extracted |
+| VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 184 mV | 230 mV | 87 mV | extracted |
+| IREF, DC, every code | 50 mV or more | 97.3 mV | 84.4 mV | 119.1 mV | extracted |
+| IREF during the carry | 50 mV or more | 76.4 mV | 64.4 mV | 95.2 mV | extracted |
+| Midscale carry glitch, beyond the band from initial to final value | 8 LSB or less | 19.8 LSB (missed) | 11.7 LSB (missed) | 24.1 LSB (missed) | extracted |
+| Bit-7 drive edge during the carry, 10 to 90 % | 20 ns or less | 8.0 ns | 10.0 ns | 12.0 ns | extracted |
+| Full-scale steps, settled to 0.5 LSB 2 us after each edge | 2 us or less | not settled (missed) | not settled (missed) | not settled (missed) | extracted |
+| Full-scale steps, excursion beyond the band from initial to final value | 25 % or less | 37.9 % (missed) | 29.0 % (missed) | 61.4 % (missed) | extracted |
+| IREF during the full-scale steps | 50 mV or more | 62.7 mV | 53.8 mV | 37.7 mV (missed) | extracted |
+| VC after the 255 to 0 step | 100 mV or more | 101.6 mV | 216.5 mV | 3.5 mV (missed) | extracted |
+| Bit-7 gate edges in the full-scale steps, 10 to 90 % | 20 ns or less | 63.1 ns (missed) | 44.5 ns (missed) | 71.2 ns (missed) | extracted |
+| Bit-7 rise over fall in the full-scale steps | 2 or less | 7.84 (missed) | 6.10 (missed) | 5.78 (missed) | extracted |
+| IREF after the start-up ramps | 50 mV or more | 79.0 mV | 73.4 mV | 101.2 mV | extracted |
 | Drain-end I_REF/I_Dsat | 0.85 to 0.95 | 0.907 | 0.919 | 0.888 | schematic |
-| VG rail output resistance | 1300 Ohm or less | 931 Ohm | 932 Ohm | 1008 Ohm | schematic |
-| VG recovery time constant | 0.1 us or less | 0.060 us | 0.072 us | 0.056 us | schematic |
+| VG rail output resistance | 1300 Ohm or less | 965 Ohm | 964 Ohm | 1046 Ohm | schematic |
+| VG recovery time constant | 0.1 us or less | 0.058 us | 0.092 us | 0.054 us | schematic |
 | Gate-bias generator current | 25 uA or less | 12.4 uA | 9.4 uA | 16.8 uA | schematic |
-| Dump follower current, codes 0 to 255 | 0.1 uA or more | 0.78 uA | 0.59 uA | 1.20 uA | schematic |
-| Dump reference current at code 0 | 24 uA or less | 22.38 uA | 22.03 uA | 23.04 uA | schematic |
+| DUMP over a 0 to 25 uA dump load | 10 mV or less | 5.5 mV | 4.7 mV | 6.5 mV | schematic |
+| DUMP output resistance, least over 0 to 25 uA | 1 Ohm or more | 102 Ohm | 90 Ohm | 118 Ohm | schematic |
+| Dump loop phase margin, worst over 0 to 25 uA | 55 deg or more | 57.8 deg | 56.7 deg | 58.8 deg | schematic |
+| Dump follower current | 0.1 uA or more | 0.47 uA | 0.37 uA | 0.73 uA | schematic |
+| Dump reference current at code 0 | 24 uA or less | 22.53 uA | 22.05 uA | 23.37 uA | schematic |
 | Bias core current | 6 uA or less | 2.47 uA | 1.98 uA | 2.91 uA | schematic |
-| OTA open-loop gain | 70 dB or more | 82.2 dB | 73.7 dB | 71.2 dB | schematic |
-| OTA current | 14 uA or less | 10.6 uA | 8.9 uA | 13.3 uA | schematic |
-| Ladder DNL alone, SUM held at DUMP | within 0.7 LSB | 0.0049 LSB | 0.0040 LSB | 0.0074 LSB | extracted, ladder configuration |
-| Bit-7 edge of the drivers alone | 20 ns or less | 6.2 ns | 9.1 ns | 4.2 ns | extracted, drivers configuration |
-| Worst-code INL, model against transistors | 0.2 LSB or less | 0.0013 LSB | | | model and extracted |
-| INL shift at -3 and +3 mV SUM - DUMP, ngspice against the model, every code | 0.2 LSB or less | 0.0005 LSB | 0.0006 LSB | 0.0020 LSB | model and extracted ladder |
+| OTA open-loop gain | 70 dB or more | 82.9 dB | 74.8 dB | 71.2 dB | schematic |
+| OTA current | 14 uA or less | 9.87 uA | 8.07 uA | 12.84 uA | schematic |
+| OTA bias settling | 1 us or less | 0.70 us | 0.56 us | 0.96 us | schematic |
+| Ladder DNL alone, SUM held at DUMP | within 0.7 LSB | @LD_TT@ | @LD_SC@ | @LD_FH@ | extracted, ladder configuration, run J |
+| Bit-7 edge of the drivers alone | 20 ns or less | @DR_TT@ | @DR_SC@ | @DR_FH@ | extracted, drivers configuration, run J |
+| Worst-code INL, model against transistors | 0.2 LSB or less | 0.0007 LSB | | | model and extracted |
+| INL shift at -3 and +3 mV SUM - DUMP, ngspice against the model, every code | 0.2 LSB or less | 0.0005 LSB | 0.0005 LSB | 0.0018 LSB | model and extracted ladder |
 | Model mismatch samples within 1 LSB, of 1000 (stretch 99 %) | 99 % or more | 100 % | 100 % | 100 % | model |
-| Model DNL, nominal | within 0.7 LSB | 0.0042 LSB | 0.0031 LSB | 0.0106 LSB | model |
-| Model endpoint INL, nominal | within 1 LSB | 0.0110 LSB | 0.0038 LSB | 0.0246 LSB | model |
-| Output noise at code 128, 10 Hz to 100 kHz (1 MHz) | | 0.0085 (0.203) LSB rms | 0.0061 (0.172) LSB rms | 0.0090 (0.329) LSB rms | estimate from .noise |
+| Model DNL, nominal | within 0.7 LSB | 0.0037 LSB | 0.0074 LSB | 0.0102 LSB | model |
+| Model endpoint INL, nominal | within 1 LSB | 0.0038 LSB | 0.0119 LSB | 0.0234 LSB | model |
+| Output noise at code 128, 10 Hz to 100 kHz (1 MHz) | | 0.0079 (0.180) LSB rms | 0.0069 (0.134) LSB rms | 0.0079 (0.275) LSB rms | estimate from .noise |
 | Register testbench, failed checks over 2000 cycles | 0 | 0 | | | RTL and gate level |
 | Register outputs unknown after reset | 0 | 0 | | | RTL and gate level |
 | Register setup and hold slack at 50 MHz, slow and fast corners, 5 % derate | 0 ns or more | 14.74 ns, 0.061 ns | | | stock flow, routed |
 | Register route violations | 0 | 0 | | | stock flow |
 
-The slow_cold linearity sweep and the mismatch samples that run it do not
-finish within their limits of 6 and 4 minutes, because nearly every code step there
-needs ngspice's gmin stepping (doc/failures.rst 2.5). The full-scale step
-misses its settling and overshoot rows, the start-up leaves IREF under 50 mV
-for some microseconds at fast_hot while the OTA stalls. Each is listed in
-signoff/pending with its figure.
+At slow_cold the linearity comes from a transient staircase that holds each
+code for 2 us (6 us under code 16 and after steps that flip six bits or
+more) and reads it at the end of the hold, because nearly every code step of
+the DC sweep there needs gmin stepping. At tt the staircase agrees with the
+DC sweep within 0.0062 LSB at every code (doc/failures.rst 2.13). The
+mismatch samples take the DC sweep at tt and the staircase at slow_cold, and
+move on to the staircase, or to its start from a supply ramp, where ngspice
+finds a point only by its transient fallback. No figure in the table comes
+from that fallback. SUM - DUMP in the mismatch samples is the OTA's random
+offset, about constant over the codes (up to 0.54 mV in the samples of run
+I), which the INL figures include.
+
+The full-scale steps miss their settling, excursion and edge rows at every
+corner, and VC and IREF at fast_hot, and the carry glitch misses at every
+corner. At fast_hot DUMP rises about 110 mV when the dump load is released
+and takes about 1 us to return, VG follows it through the gate-bias replica, and at
+fast_hot VC falls to ground after the step to code 0 (doc/failures.rst
+2.11, 2.15, 2.16). Each is listed in signoff/pending with its figure.
 
 At slow_cold some operating points of the loop and rail benches fail
 plain Newton. In run A ngspice's transient fallback found them, and it
 stopped on false points (SUM 1.5 mV under DUMP at code 128). The loop,
-rail, startup, function and step benches now step gmin by a factor of 100,
-which finds every point by gmin stepping alone (runs D and G). The worst
-margins are unchanged, and linearity at tt agrees with and without the
-option within 0.000002 LSB (doc/failures.rst 2.5).
+rail, startup, function and step benches step gmin by a factor of 100,
+which finds every point by gmin stepping alone (runs D and G). husmo.sweep
+and the model's block runs reject a transient fallback as a failure.
 
 An R and C extraction of the ladder alone, run once outside CI, gave INL of
 0.044 LSB at slow_cold and 0.034 LSB at fast_hot, within 0.042 LSB of the
@@ -180,7 +201,8 @@ curves from the run folders of the last sign-off, `make crossings` runs each blo
 
 The DAC takes a 20 uA reference into IREF, which must stay at 50 mV or more.
 Code 0 is not zero: a keep-alive sink in the OTA holds MC on, so that the
-loop stays closed, and adds 0.40 LSB at tt, 0.47 LSB at slow_cold and 0.45 LSB at fast_hot (step bench, run H) to every code. Endpoint INL and DNL
+loop stays closed, and adds 0.56 LSB at tt, 0.39 LSB at slow_cold and 0.84 LSB
+at fast_hot (linearity bench, run I) to every code. Endpoint INL and DNL
 do not see it. The output node may sit anywhere from 0.5 V to VDD - 0.1 V.
 
 The project needs these tools on the machine: ngspice with the kit's OSDI
