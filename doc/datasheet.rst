@@ -483,10 +483,10 @@ The project's own rows cover the design-review cases and the block budgets.
      - 0.0234 LSB (fast_hot)
      - run I, model
 
-The drawn blocks also pass rows of their own in run H. The extracted ladder
+The drawn blocks also pass rows of their own in run J. The extracted ladder
 alone, with SUM and DUMP held at the corner's dump potential, gives DNL of
-0.0040 to 0.0074 LSB against 0.7 LSB. The extracted drivers alone give bit-7
-edges of 4.2 to 9.1 ns against 20 ns at the lowest VG.
+@LDRANGE@ against 0.7 LSB. The extracted drivers alone give bit-7 edges of
+@DRRANGE@ against 20 ns at the lowest VG.
 
 3 Typical curves
 ================

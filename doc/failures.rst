@@ -993,3 +993,37 @@ cells. The netlist generator now reads the kit's Liberty with
 The gate-level run saw no reset edge at time zero, so the reference model's
 expected value stayed unknown. RST_N now starts high and is asserted at
 1 ns.
+
+4.8 Register input edges after the driver change
+------------------------------------------------
+With the two-stage drivers of 2.14 the function bench stopped at fast_hot
+in run I, at 50.9973 us, 0.3 ns into a code input edge, with "timestep too
+small" and code7 named as the trouble node. Each try below is ``signoff sim``
+of the bench at the three corners, and each stopped the same way at one
+corner or another, always during a register input or CLK edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Outcome
+   * - edges of 2 ns
+     - slow_cold stopped at 37.0008 us
+   * - relative tolerance of 1e-3, with 1 or 2 ns edges
+     - tt stopped at 19.0007 us and 26.9976 us
+   * - rshunt of 1e12 Ohm
+     - tt stopped at 40.9973 us
+   * - 20 fF of wiring
+     - fast_hot stopped at 54.9975 us
+   * - maximum step of 20 ns
+     - tt stopped at 30.9973 us
+   * - first-order integration (maxord 1)
+     - still running after 16 minutes at each corner, stopped
+   * - 10 kOhm source resistance, 100 ps with the wiring (kept)
+     - tt 3.93 LSB, slow_cold 1.37 LSB, fast_hot 5.24 LSB
+
+With 1 kOhm the input reached the gates of the register's a21oi cells with
+a corner of about 10 ps, and the cells' Newton iterations failed on it down to
+6e-20 s steps. With 10 kOhm the corner is rounded over 100 ps, which is still
+short against the 3 ns set-up. The cause inside the cell's model is not
+found, so every corner must be rerun after any change to the edges.

@@ -12,7 +12,7 @@ CODES = (0, 255, 128, 127, 1, 254, 64, 191, 85, 170, 2, 253, 32, 223, 16, 239,
          3, 252, 96, 159, 120, 135, 17, 238)
 PERIOD = 2e-6
 START = 1e-6
-EDGE = 2e-9
+EDGE = 1e-9
 
 # register timing: reset at the operating point, code 0 loaded after it
 RESET_END = 0.1e-6
@@ -34,22 +34,23 @@ HEAD = """Husmo function: 40 codes through the code register in transient
 .option gminfactor=100
 
 .param vout_bias = {vdd/2 + 0.1}
-.param rsource   = 1k
+.param rsource   = 10k
 .param cwire     = 10f
 
 * supply
 vdd vdd 0 {vdd}
 
-* Register inputs through their source resistance and 10 fF of wiring. Each
+* Register inputs through 10 kOhm and 10 fF of wiring, 100 ps. Each
 * code is set up and LOAD raised 3 ns ahead of a single CLK pulse, whose
 * rising edge starts the code's window in the post step, and LOAD falls with
 * CLK 3 ns later. The edges are kept close together because every separate
 * edge costs ngspice a burst of short time steps. Code 0 is loaded at 0.2 us,
 * after the reset.
 *
-* The run is sensitive to these edges. Without the wiring, and with a 1 ns
-* CLK pulse, it stopped at a register edge with "timestep too small" (at tt,
-* 13.0 us and 39.0 us). Rerun every corner after a change here.
+* The run is sensitive to these edges. Without the wiring, with a 1 ns CLK
+* pulse, or with 1 kOhm in place of 10 kOhm, it stopped at a register input
+* edge with "timestep too small" at one corner or another. Rerun every corner
+* after a change here.
 """
 
 TAIL = """

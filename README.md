@@ -76,7 +76,7 @@ corner.
 The figures below come from run I, which is `bash .ci/run` on a clean clone
 of commit 5fc06de with an empty HOME, 2026-12-25 (31 min). Run I was red:
 three slow_cold mismatch samples stopped in the staircase's start-up and
-the function bench stopped at fast_hot (doc/failures.rst 2.13, 4.7), so the
+the function bench stopped at fast_hot (doc/failures.rst 2.13, 4.8), so the
 linearity of the mismatch samples and the function figures come from run
 J, the same run on the commit that mends both. The circuits are the same in
 both runs. The earlier runs named in doc/failures.rst are run A (`bash
