@@ -294,10 +294,9 @@ end of each hold, because nearly every code step of the DC sweep there needs
 gmin stepping. At tt the staircase agrees with the DC sweep within
 0.0062 LSB at every code (doc/failures.rst 2.13).
 
-(b) The samples take the DC sweep at tt and the staircase at slow_cold, and
-move on to the staircase, or to its start from a supply ramp, where ngspice
-finds a point only by its transient fallback. No figure comes from that
-fallback.
+(b) The samples take the staircase at both corners. It starts from the
+operating point at code 255, or from a supply ramp where ngspice finds that
+point only by its transient fallback. No figure comes from that fallback.
 
 2.2 Project rows
 ----------------

@@ -774,9 +774,13 @@ ramp-start staircase for all 40 samples, three slow_cold samples (2, 5 and
 fallback in about 180 s. Neither start serves every sample, so the staircase
 now starts from the operating point and husmo.sweep moves on to a copy that
 starts from the ramp (benches/staircase_ramp.sp) only where the first
-attempt fails. Mismatch samples at tt take the DC sweep, about 150 s
-against 220 s for the staircase, and move on to the staircase in the same
-way where it fails. Each attempt keeps its own folder and log.
+attempt fails. Each attempt keeps its own folder and log. Mismatch samples
+at tt first took the DC sweep, about 150 s against 220 s for the staircase,
+and moved on to the staircase where it failed. In the next clean-clone run
+(commit 0775c5b, stopped once the fault was seen) the DC sweep of tt sample
+15 failed only after 7 minutes, and its staircase was cut off by the
+bench's 10-minute limit, so the mismatch samples take the staircase at both
+corners.
 
 2.14 Bit drivers with unmatched edges
 -------------------------------------

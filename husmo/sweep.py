@@ -11,9 +11,9 @@ transfer comes from the transient staircase of benches/staircase.sp instead
 (doc/failures.rst 2.13). The staircase starts from the operating point at
 code 255, and where ngspice finds that only by its transient fallback, the
 staircase of benches/staircase_ramp.sp starts from a supply ramp instead.
-With --fallback, as for the mismatch samples, a DC sweep that fails moves
-on to the staircase in the same way, because at tt the DC sweep of some
-samples ends on ngspice's transient operating point. Every deck writes
+With --staircase, as for the mismatch samples, the staircase serves at
+every temperature, because at tt the DC sweep of some samples ends on
+ngspice's transient operating point after minutes of gmin stepping. Every deck writes
 linearity.dat in one layout, and the figures are those of husmo.post
 linearity. A failed attempt is reported on stderr and its folder is kept.
 """
@@ -34,11 +34,11 @@ METHODS   = {LINEARITY: 0, STAIRCASE: 1, RAMP: 2}
 COLD_C    = 0.0
 
 
-def decks_for(temperature, fallback=False):
+def decks_for(temperature, staircase=False):
     """The bench decks to try in turn at this temperature."""
-    if temperature < COLD_C:
+    if staircase or temperature < COLD_C:
         return [STAIRCASE, RAMP]
-    return [LINEARITY, STAIRCASE, RAMP] if fallback else [LINEARITY]
+    return [LINEARITY]
 
 
 def corner_temperature():
@@ -72,12 +72,12 @@ def transfer(run, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m husmo.sweep", description="Husmo transfer of one sample")
-    parser.add_argument("--fallback", action="store_true", help="move on to the staircase where the DC sweep fails")
+    parser.add_argument("--staircase", action="store_true", help="take the staircase at every temperature")
     options = parser.parse_args(argv)
     figures = post.Figures("sweep")
     try:
         run = blocks.Run()
-        decks = decks_for(corner_temperature(), options.fallback)
+        decks = decks_for(corner_temperature(), options.staircase)
         for path in decks:
             try:
                 folder = transfer(run, path)

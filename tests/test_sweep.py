@@ -15,10 +15,8 @@ def test_staircase_only_in_the_cold(temperature, decks):
 
 
 @pytest.mark.parametrize("temperature", [-40, 27, 125])
-def test_fallback_ends_on_the_ramp(temperature):
-    decks = sweep.decks_for(temperature, fallback=True)
-    assert decks[-2:] == [sweep.STAIRCASE, sweep.RAMP]
-    assert decks[0] == (sweep.STAIRCASE if temperature < 0 else sweep.LINEARITY)
+def test_staircase_on_request(temperature):
+    assert sweep.decks_for(temperature, staircase=True) == [sweep.STAIRCASE, sweep.RAMP]
 
 
 def test_both_decks_write_one_table():

@@ -146,10 +146,10 @@ code for 2 us (6 us under code 16 and after steps that flip six bits or
 more) and reads it at the end of the hold, because nearly every code step of
 the DC sweep there needs gmin stepping. At tt the staircase agrees with the
 DC sweep within 0.0062 LSB at every code (doc/failures.rst 2.13). The
-mismatch samples take the DC sweep at tt and the staircase at slow_cold, and
-move on to the staircase, or to its start from a supply ramp, where ngspice
-finds a point only by its transient fallback. No figure in the table comes
-from that fallback. SUM - DUMP in the mismatch samples is the OTA's random
+mismatch samples take the staircase at both corners. It starts from the
+operating point at code 255, or from a supply ramp where ngspice finds that
+point only by its transient fallback. No figure in the table comes from
+that fallback. SUM - DUMP in the mismatch samples is the OTA's random
 offset, about constant over the codes (up to 0.54 mV in the samples of run
 I), which the INL figures include.
 
