@@ -129,9 +129,12 @@ The figures come from run I, which is ``bash .ci/run`` on a clean clone of
 commit 5fc06de with an empty HOME, 2026-12-25 (31 minutes). Run I was red,
 because three slow_cold mismatch samples stopped in the staircase's start-up
 and the function bench stopped at fast_hot, so those two rows and the drawn
-blocks' own rows, which run I did not reach, come from run J, the same run
-on the commit that mends both benches. The circuits are the same in both
-runs, and their run folders hold every waveform behind the tables and plots.
+blocks' own rows, which run I did not reach, come from run K, the same run
+on commit ddf5695, which mends both benches (green, 30 minutes, SIGNOFF
+OPEN for the whole circuit, SIGNOFF PASS for the drawn ladder and drivers).
+Every other figure of run K equals that of run I to the printed digit. The
+circuits are the same in both runs, and their run folders hold every
+waveform behind the tables and plots.
 The whole-circuit benches simulate the
 capacitance-only extraction of the drawn ladder and drivers with every other
 block from its schematic, marked "extracted core" below. The block benches
@@ -176,14 +179,14 @@ The specification's rows and their locked limits are given below.
      - run I, extracted core
    * - Endpoint INL, each of 20 mismatch samples at tt and slow_cold
      - 1 LSB
-     - @MMMIN@
-     - @MMTYP@
-     - @MMMAX@
-     - run J, extracted core (b)
+     - 0.121 LSB (tt)
+     - 0.377 LSB, worst of 20
+     - 0.533 LSB (slow_cold)
+     - run K, extracted core (b)
    * - Full-scale error against 255/256 of the reference, over supply,
        temperature and OUT
      - 2 %
-     - 0.146 %
+     - 0.146 % (slow_cold)
      - 0.221 %
      - 0.272 % (fast_hot)
      - run I, extracted core
@@ -220,15 +223,15 @@ The specification's rows and their locked limits are given below.
    * - Whole circuit, 40 codes every 2 us, worst settled error, tt only
      - 6.1 LSB
      - 
-     - @FNTT@
+     - 3.93 LSB
      - 
-     - run J, extracted core
+     - run K, extracted core
    * - Whole circuit, as above, every corner
      - 6.1 LSB
-     - @FNMIN@
-     - @FNTT@
-     - @FNMAX@
-     - run J, extracted core
+     - 1.37 LSB (slow_cold)
+     - 3.93 LSB
+     - 5.24 LSB (fast_hot)
+     - run K, extracted core
    * - Worst-code INL, model against transistors, tt only
      - 0.2 LSB
      - 
@@ -482,10 +485,10 @@ The project's own rows cover the design-review cases and the block budgets.
      - 0.0234 LSB (fast_hot)
      - run I, model
 
-The drawn blocks also pass rows of their own in run J. The extracted ladder
+The drawn blocks also pass rows of their own in run K. The extracted ladder
 alone, with SUM and DUMP held at the corner's dump potential, gives DNL of
-@LDRANGE@ against 0.7 LSB. The extracted drivers alone give bit-7 edges of
-@DRRANGE@ against 20 ns at the lowest VG.
+0.0040 to 0.0074 LSB against 0.7 LSB. The extracted drivers alone give bit-7 edges of
+6.3 to 9.3 ns against 20 ns at the lowest VG.
 
 3 Typical curves
 ================
@@ -579,7 +582,7 @@ extracted ladder by 1.61 to 1.82 LSB, and the model gives that shift
 within 0.0018 LSB at every code and corner. Of 1000 seeded mismatch samples
 per corner, every one lies within 1 LSB. The worst sample reads 0.566 LSB at
 tt, 0.684 LSB at slow_cold and 0.456 LSB at fast_hot, and the median 0.227,
-0.282 and 0.175 LSB. The 40 transistor samples of run J read @MMRANGE@.
+0.282 and 0.175 LSB. The 40 transistor samples of run K read 0.121 to 0.377 LSB at tt and 0.149 to 0.533 LSB at slow_cold.
 
 .. figure:: agreement.png
 

@@ -77,9 +77,13 @@ The figures below come from run I, which is `bash .ci/run` on a clean clone
 of commit 5fc06de with an empty HOME, 2026-12-25 (31 min). Run I was red:
 three slow_cold mismatch samples stopped in the staircase's start-up and
 the function bench stopped at fast_hot (doc/failures.rst 2.13, 4.8), so the
-linearity of the mismatch samples and the function figures come from run
-J, the same run on the commit that mends both. The circuits are the same in
-both runs. The earlier runs named in doc/failures.rst are run A (`bash
+linearity of the mismatch samples, the function figures and the drawn
+blocks' own rows come from run K, the same run on commit ddf5695, which
+mends both benches (green, 30 min, SIGNOFF OPEN for the whole circuit with
+its four planted faults caught, SIGNOFF PASS for the drawn ladder and
+drivers with the ladder's planted fault caught). The circuits are the same
+in both runs, and every other figure of run K equals that of run I to the
+printed digit. The earlier runs named in doc/failures.rst are run A (`bash
 .ci/run` on a clean clone of commit f995fbf), run B (`signoff sim` of every
 bench at the three corners on commit 32146fa), run C (the dumpref bench on
 commit d66955e), run D (the loop and rail benches with gmin stepped by a
@@ -94,14 +98,14 @@ project's own rows.
 |---|---|---|---|---|---|
 | DNL, all 256 codes | within 0.7 LSB | 0.0041 LSB | 0.0171 LSB (staircase) | 0.0103 LSB | extracted |
 | Endpoint INL | within 1 LSB (stretch 0.5) | 0.0045 LSB | 0.0291 LSB (staircase) | 0.0226 LSB | extracted |
-| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | @MM_TT@ | @MM_SC@ | | extracted, run J |
+| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.377 LSB (all 20 samples) | 0.533 LSB (all 20 samples) | | extracted, run K |
 | Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.221 % | 0.188 % | 0.272 % | extracted |
 | Midscale carry settling, worse direction | 1 us or less | 0.60 us | 0.63 us | 0.60 us | extracted |
 | Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 72.8 deg | 78.2 deg | 59.9 deg | extracted |
 | VG rail phase margin, worst of codes 0, 128, 255 | 55 deg or more | 64.7 deg | 68.9 deg | 61.7 deg | extracted |
 | Supply current, worst of codes 0, 128, 255 | 80 uA or less | 46.1 uA | | | extracted |
 | Start-up after 1 us and 1 ms ramps | 50 us or less | 17.7 us | 15.1 us | 10.4 us | extracted |
-| Function, 40 codes every 2 us through the register, worst settled error | 6.1 LSB | @FN_TT@ | @FN_SC@ | @FN_FH@ | extracted, register as kit cells, run J |
+| Function, 40 codes every 2 us through the register, worst settled error | 6.1 LSB | 3.93 LSB | 1.37 LSB | 5.24 LSB | extracted, register as kit cells, run K |
 | SUM - DUMP, every code | 100 uV or less | 7.4 uV | 56.4 uV | 50.5 uV | extracted |
 | VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 184 mV | 230 mV | 87 mV | extracted |
 | IREF, DC, every code | 50 mV or more | 97.3 mV | 84.4 mV | 119.1 mV | extracted |
@@ -128,8 +132,8 @@ project's own rows.
 | OTA open-loop gain | 70 dB or more | 82.9 dB | 74.8 dB | 71.2 dB | schematic |
 | OTA current | 14 uA or less | 9.87 uA | 8.07 uA | 12.84 uA | schematic |
 | OTA bias settling | 1 us or less | 0.70 us | 0.56 us | 0.96 us | schematic |
-| Ladder DNL alone, SUM held at DUMP | within 0.7 LSB | @LD_TT@ | @LD_SC@ | @LD_FH@ | extracted, ladder configuration, run J |
-| Bit-7 edge of the drivers alone | 20 ns or less | @DR_TT@ | @DR_SC@ | @DR_FH@ | extracted, drivers configuration, run J |
+| Ladder DNL alone, SUM held at DUMP | within 0.7 LSB | 0.0049 LSB | 0.0040 LSB | 0.0074 LSB | extracted, ladder configuration, run K |
+| Bit-7 edge of the drivers alone | 20 ns or less | 6.3 ns | 6.7 ns | 9.3 ns | extracted, drivers configuration, run K |
 | Worst-code INL, model against transistors | 0.2 LSB or less | 0.0007 LSB | | | model and extracted |
 | INL shift at -3 and +3 mV SUM - DUMP, ngspice against the model, every code | 0.2 LSB or less | 0.0005 LSB | 0.0005 LSB | 0.0018 LSB | model and extracted ladder |
 | Model mismatch samples within 1 LSB, of 1000 (stretch 99 %) | 99 % or more | 100 % | 100 % | 100 % | model |
@@ -151,7 +155,7 @@ operating point at code 255, or from a supply ramp where ngspice finds that
 point only by its transient fallback. No figure in the table comes from
 that fallback. SUM - DUMP in the mismatch samples is the OTA's random
 offset, about constant over the codes (up to 0.54 mV in the samples of run
-I), which the INL figures include.
+K), which the INL figures include.
 
 The full-scale steps miss their settling, excursion and edge rows at every
 corner, and VC and IREF at fast_hot, and the carry glitch misses at every
