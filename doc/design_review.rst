@@ -245,10 +245,9 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
        points.
      - serious
      - Degenerated folded sinks on a strong diode, no kick or pull-down
-       helper. At -40 C the linearity figures come from a transient
-       staircase that starts from a supply ramp and is read at the end of
-       each 2 or 6 us hold, which agrees with the DC sweep at tt within
-       0.01 LSB.
+       helper. At -40 C, and for the mismatch samples, the linearity
+       figures come from a transient staircase read at the end of each 2 or
+       6 us hold, which agrees with the DC sweep at tt within 0.0062 LSB.
      - ``ota.bias_settle_us`` (at most 1), ``linearity`` at every corner
        within its run limit, ``mismatch`` at tt and slow_cold
    * - R24
