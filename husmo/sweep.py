@@ -9,12 +9,13 @@ Newton crosses in a minute or two. Below it nearly every code step of that
 sweep needs gmin stepping, and the sweep runs for tens of minutes, so the
 transfer comes from the transient staircase of benches/staircase.sp instead
 (doc/failures.rst 2.13). The staircase starts from the operating point at
-code 255, and where ngspice finds that only by its transient fallback, the
-staircase of benches/staircase_ramp.sp starts from a supply ramp instead.
-With --staircase, as for the mismatch samples, the staircase serves at
-every temperature, because at tt the DC sweep of some samples ends on
-ngspice's transient operating point after minutes of gmin stepping. Every deck writes
-linearity.dat in one layout, and the figures are those of husmo.post
+code 255. Where that run fails in ngspice (for some mismatch samples at
+-40 C it finds the point only by its transient fallback), the staircase of
+benches/staircase_ramp.sp starts from a supply ramp instead. With
+--staircase, as for the mismatch samples, the staircase serves at every
+temperature, because at tt the DC sweep of some samples ends on ngspice's
+transient operating point after minutes of gmin stepping. Every deck
+writes linearity.dat in one layout, and the figures are those of husmo.post
 linearity. A failed attempt is reported on stderr and its folder is kept.
 """
 
