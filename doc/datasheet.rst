@@ -298,8 +298,9 @@ gmin stepping. At tt the staircase agrees with the DC sweep within
 0.0062 LSB at every code (doc/failures.rst 2.13).
 
 (b) The samples take the staircase at both corners. It starts from the
-operating point at code 255, or from a supply ramp where ngspice finds that
-point only by its transient fallback. No figure comes from that fallback.
+operating point at code 255, or from a supply ramp where that run fails in
+ngspice. In run K every sample started from the operating point, and no
+figure comes from ngspice's transient fallback.
 
 2.2 Project rows
 ----------------

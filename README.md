@@ -151,9 +151,9 @@ more) and reads it at the end of the hold, because nearly every code step of
 the DC sweep there needs gmin stepping. At tt the staircase agrees with the
 DC sweep within 0.0062 LSB at every code (doc/failures.rst 2.13). The
 mismatch samples take the staircase at both corners. It starts from the
-operating point at code 255, or from a supply ramp where ngspice finds that
-point only by its transient fallback. No figure in the table comes from
-that fallback. SUM - DUMP in the mismatch samples is the OTA's random
+operating point at code 255, or from a supply ramp where that run fails in
+ngspice (in run K every sample started from the operating point). No
+figure in the table comes from ngspice's transient fallback. SUM - DUMP in the mismatch samples is the OTA's random
 offset, about constant over the codes (up to 0.54 mV in the samples of run
 K), which the INL figures include.
 
