@@ -10,7 +10,10 @@ process, supply, temperature and passives that the specification's ranges
 allow, with ``make crossings`` (configuration ``crossings/husmo_crossings.toml``,
 the extracted ladder and drivers, every other block from its schematic). The
 figures below are from the run of 2026-12-25 on commit 063cf74, whose run
-folders are under ``build/crossings``. The DUMP and dump reference columns
+folders are under ``build/crossings``. husmo_dumpref, husmo_ota and
+husmo_drivers were redesigned after that run and have not been run at the
+crossings, so the DUMP, dump reference and OTA columns describe the earlier
+blocks. The DUMP and dump reference columns
 come from a second run of the dumpref bench alone on 2026-12-25, after the
 bench gained the gate-bias replica that returns its current through DUMP
 (``doc/failures.rst`` 2.6). The rail margin column was repeated on commit
@@ -197,9 +200,10 @@ comparison. A figure outside its row's limit is marked as missed.
      - 10.60
      - 0.129
 
-Every block works at every crossing: the bias core starts (27.5 us at
-ss_low_hot, its slowest), the follower current stays at 0.545 uA or more, and
-the OTA keeps 70 dB.
+The bias core starts at every crossing (27.5 us at ss_low_hot, its
+slowest). The earlier dump stage kept its follower current at 0.545 uA or
+more and the earlier OTA kept 70 dB at every crossing. Neither figure has
+been measured on the present blocks at the crossings.
 
 3 Misses
 ========
