@@ -5,7 +5,7 @@ PYTHON  ?= python3
 CORNER  ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := linearity fullscale supply function model logic
-CROSSING_BENCHES := bias gatebias dumpref ota rail fullscale
+CROSSING_BENCHES := bias gatebias dumpref ota rail loop fullscale
 PLOTS   ?=
 RUNS    ?= build/signoff/husmo/spec
 

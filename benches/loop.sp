@@ -20,6 +20,7 @@ Husmo loop: regulated-cascode loop gain by double injection at VC
 .option gminfactor=100
 
 .param code      = 128
+.param vout      = 0.85
 .param rbit      = 1k
 .func  bit(c, k) {floor((c + 0.5)/2**k) - 2*floor((c + 0.5)/2**(k + 1))}
 
@@ -81,8 +82,8 @@ iref  refs 0 20u
 rref  refs 0 50meg
 cref  refs 0 0.5p
 
-* next stage holding OUT
-vout  outs 0 0.85
+* next stage holding OUT at vout
+vnext outs 0 {vout}
 rout  outs out 1k
 cout  out  0 2p
 
@@ -97,13 +98,13 @@ xdut vdd 0 ref out b7 b6 b5 b4 b3 b2 b1 b0 vco vc husmo_loopcut
 .control
 set wr_singlescale
 set wr_vecnames
-save v(vj) v(vc) i(vout) i(vota) i(vinj)
+save v(vj) v(vc) i(vnext) i(vota) i(vinj)
 
 foreach c 0 1 2 4 8 12 16 32 85 128 255
   alterparam code = $c
   reset
   op
-  let iout = -i(vout)
+  let iout = -i(vnext)
   set iout_$c = "$&iout"
 
   reset
