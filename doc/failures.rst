@@ -913,6 +913,52 @@ loop, the dump reference and the channel charge of the switches. A buffered
 low-pass copy of DUMP for the replica's source is the next candidate, and
 the step and carry rows stay listed in signoff/pending.
 
+2.17 Loop margin at ff, 1.08 V, 125 C
+------------------------------------
+The regulated-cascode loop read 54.93 deg at code 255 with OUT at VDD - 0.1 V
+at ff, 1.08 V, 125 C with bcs passives (``make crossings``, loop bench), and
+55.10 deg with OUT at 0.5 V. The input pair's n-well sits on VDD, so at
+1.08 V its weaker body effect leaves the tail at 0.516 V against 0.556 V at
+1.32 V. The fold nodes, referred to the tail, fall to 0.373 V, and the
+degenerated folded sinks, whose resistor drop was 0.245 V there, kept only
+0.128 V across them. Neither end of the fold window is free: the pair keeps
+0.143 V, about four UT at 125 C. The folded sinks' drop is now smaller. A
+wider sink diode (1.25 um against 1 um) lowers bias_sink by 21 mV at tt, and
+shorter resistors (2 x 470 um against 2 x 520 um) keep the sink current at
+1.46 uA. The drop is 0.179 V at tt and 0.221 V at this crossing, where the
+sinks keep 0.152 V and the loop 58.74 deg (58.91 deg at OUT 0.5 V). The
+seeded offset rises from 145 to 147 uV.
+
+Each attempt below was judged by ``signoff sim`` of the loop, OTA, step,
+settling and start-up benches, and the offset by a seeded run of the OTA
+bench's nominal point over seeds 1 to 100. The step and carry rows were held
+against the rule that a listed miss may not worsen by more than a tenth.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Outcome
+   * - cascode bias diode of two fingers in place of four, folds 18 mV higher
+     - 58.1 deg at the crossing, but the pair and cascodes lost headroom and
+       the OTA gain fell to 68.3 dB at fast_hot and 68.8 dB at slow_cold
+   * - sink diode 1.5 um, resistors 2 x 435 um
+     - 60.2 deg, but the loop bench at slow_cold settled on false points at
+       codes 12 and 16 (mirror off, VC at 49 mV) after gmin stepping failed
+   * - sink diode 1.5 um, resistors 2 x 430 um
+     - 60.2 deg and every other row held, but VC after the 255 to 0 step at
+       fast_hot fell from 3.48 to 3.06 mV (``step.vc_min_mv``, listed)
+   * - sink diode 1.75 um, resistors 2 x 410 um
+     - 60.7 deg, but VC after the 255 to 0 step at tt fell to 99.2 mV
+       against 100 mV, and the offset rose to 154 uV
+   * - sink diode 1.25 um, resistors 2 x 470 um (kept)
+     - every row above held, VC at fast_hot 3.17 mV
+
+A sink diode of 1.25 um over 2 x 475 um resistors lost the slow_cold loop
+operating points at codes 128 and 255 in a scratch operating-point run. The
+slow_cold points of the loop bench move with small changes to the sink bias,
+so the kept values were also run at 32 further codes there, all regulated.
+
 3 Layout failures
 =================
 
