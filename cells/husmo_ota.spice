@@ -18,18 +18,16 @@
 *
 *   group                area per side   sigma        weight   input sigma
 *   input pair           840 um2         76 uV        1        107 uV
-*   folded sinks         320 um2         218 uV       0.21     64 uV
-*   sink resistors       2080 um2        0.033 %      -        19 uV
+*   folded sinks         320 um2         218 uV       0.23     72 uV
+*   sink resistors       1848 um2        0.035 %      -        20 uV
 *   mirror               576 um2         92 uV        0.17     22 uV
 *   cascodes             24 um2          796 uV       0.01     11 uV
 *   beta, all groups                                           9 uV
-*   total (sqrt 2 for the pair of sides included above)       129 uV
+*   total (sqrt 2 for the pair of sides included above)       133 uV
 *
 * A resistor's mismatch moves its sink current by I_sink sigma_R V_R/V_eff.
-* The seeded mismatch run of the ota bench's offset at tt reads 145 uV over
-* seeds 1 to 100 (149 uV over seeds 1 to 30), so the kit's draws run about
-* 12 % above this table; the previous OTA with 124 um sinks read 139 uV
-* (125 uV) on the same seeds.
+* A seeded mismatch run of the ota bench's nominal point at tt reads 148 uV
+* over seeds 1 to 100, so the kit's draws run about 11 % above this table.
 
 .subckt husmo_ota INP INN OUT KEEP IBIAS VDD VSS
 
@@ -50,9 +48,10 @@ xbsink0 bias_sink IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=
 xbsink1 bias_sink IBIAS        VDD      VDD  sg13_lv_pmos w=2u l=4u as=0.96p ad=0.96p ps=4.96u pd=4.96u
 xbcasc  bias_casc IBIAS        VDD      VDD  sg13_lv_pmos w=1u l=4u as=0.48p ad=0.48p ps=2.96u pd=2.96u
 xbout   bias_out IBIAS        VDD      VDD  sg13_lv_pmos w=0.5u l=4u as=0.24p ad=0.24p ps=1.96u pd=1.96u
-* Sink diode in strong inversion, so that it sits about 0.2 V above the
-* weakly inverted sinks and charges their gates at 1 uA.
-xdsink  bias_sink bias_sink    VSS      VSS  sg13_lv_nmos w=1u l=5u as=0.48p ad=0.48p ps=2.96u pd=2.96u
+* Sink diode in strong inversion, so that it sits about 0.19 V above the
+* weakly inverted sinks and charges their gates at 1 uA. That difference is
+* the sinks' degeneration drop, which the diode's W/L sets.
+xdsink  bias_sink bias_sink    VSS      VSS  sg13_lv_nmos w=1.5u l=6u as=0.72p ad=0.72p ps=3.96u pd=3.96u
 * The cascode bias is referred to the tail, so the fold nodes sit a few UT
 * under the pair's sources at every corner and input level (0.47 V at tt,
 * 0.52 V at slow_cold, 0.40 V at fast_hot). Fewer diode fingers lift the
@@ -83,18 +82,19 @@ xm2_3   fold_n   INN          tail     VDD  sg13_lv_pmos w=70u l=3u ng=7 as=16.8
 * ------------------------------------------------------------------------------
 * Folded sinks
 * ------------------------------------------------------------------------------
-* 40u x 8u in weak inversion over 135 kOhm of rppd, 1.47 uA and a 0.2 V drop
-* at tt. The resistor takes most of the matching: V_eff is 0.24 V against
-* 0.05 V for a bare sink, so 320 um2 per side matches nearly as well as the
-* 4960 um2 of the bare 124 um sinks before, with a seventeenth of the gate
-* area on bias_sink. The drop grows to 0.25 V at fast_hot, where it leaves
-* the sinks 0.14 V.
+* 40u x 8u in weak inversion over 120 kOhm of rppd, 1.46 uA and a 0.17 V
+* drop at tt. The resistor takes most of the matching: V_eff is 0.21 V
+* against 0.05 V for a bare sink, so 320 um2 per side matches nearly as well
+* as bare sinks of fifteen times the area. The drop grows to 0.22 V at ff and
+* 125 C, where the fold nodes sit lowest at 1.08 V and leave the sinks 0.15 V.
+* With 0.13 V across the sinks there, the loop margin at code 255 falls to
+* 55 deg.
 xm3     fold_p   bias_sink    src_p    VSS  sg13_lv_nmos w=40u l=8u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
-xr3a    src_p    deg_p        VSS      rppd w=2u l=520u
-xr3b    deg_p    VSS          VSS      rppd w=2u l=520u
+xr3a    src_p    deg_p        VSS      rppd w=2u l=462u
+xr3b    deg_p    VSS          VSS      rppd w=2u l=462u
 xm4     fold_n   bias_sink    src_n    VSS  sg13_lv_nmos w=40u l=8u ng=4 as=9.6p ad=9.6p ps=43.84u pd=43.84u
-xr4a    src_n    deg_n        VSS      rppd w=2u l=520u
-xr4b    deg_n    VSS          VSS      rppd w=2u l=520u
+xr4a    src_n    deg_n        VSS      rppd w=2u l=462u
+xr4b    deg_n    VSS          VSS      rppd w=2u l=462u
 
 * ------------------------------------------------------------------------------
 * Cascodes and mirror

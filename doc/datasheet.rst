@@ -666,7 +666,7 @@ footprints, MOS doubled for wiring and wells, capacitors as drawn).
      - 6,346
      - estimate
    * - husmo_ota
-     - 15,327
+     - 14,874
      - estimate
    * - husmo_cascode
      - 1,326
@@ -675,7 +675,7 @@ footprints, MOS doubled for wiring and wells, capacitors as drawn).
      - 5,386
      - estimate
    * - husmo
-     - 114,083
+     - 113,630
      - sum, before the top-level wiring
    * - husmo_reg
      - 722

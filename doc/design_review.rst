@@ -279,3 +279,10 @@ covers it. Rows are named as ``BENCH.FIGURE`` of ``signoff/husmo.toml``.
      - minor
      - Open for the next piece of work.
      - a supply-rejection bench, DC to 100 MHz
+   * - R29
+     - At ff, 1.08 V, 125 C the folded sinks kept 0.13 V and the loop
+       margin read 54.9 deg at code 255.
+     - minor
+     - A smaller sink degeneration drop leaves the sinks 0.15 V there.
+     - ``loop.phase_margin_deg`` of ``crossings/husmo_crossings.toml``,
+       both OUT ends

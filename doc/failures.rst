@@ -916,48 +916,68 @@ the step and carry rows stay listed in signoff/pending.
 2.17 Loop margin at ff, 1.08 V, 125 C
 ------------------------------------
 The regulated-cascode loop read 54.93 deg at code 255 with OUT at VDD - 0.1 V
-at ff, 1.08 V, 125 C with bcs passives (``make crossings``, loop bench), and
-55.10 deg with OUT at 0.5 V. The input pair's n-well sits on VDD, so at
-1.08 V its weaker body effect leaves the tail at 0.516 V against 0.556 V at
-1.32 V. The fold nodes, referred to the tail, fall to 0.373 V, and the
-degenerated folded sinks, whose resistor drop was 0.245 V there, kept only
-0.128 V across them. Neither end of the fold window is free: the pair keeps
-0.143 V, about four UT at 125 C. The folded sinks' drop is now smaller. A
-wider sink diode (1.25 um against 1 um) lowers bias_sink by 21 mV at tt, and
-shorter resistors (2 x 470 um against 2 x 520 um) keep the sink current at
-1.46 uA. The drop is 0.179 V at tt and 0.221 V at this crossing, where the
-sinks keep 0.152 V and the loop 58.74 deg (58.91 deg at OUT 0.5 V). The
-seeded offset rises from 145 to 147 uV.
+at ff, 1.08 V, 125 C with bcs passives, and 55.10 deg with OUT at 0.5 V
+(loop bench of ``crossings/husmo_crossings.toml``, run L). The input pair's
+n-well sits on VDD, so at 1.08 V its weaker body effect leaves the tail at
+0.516 V against 0.556 V at 1.32 V. The fold nodes, referred to the tail,
+fall to 0.373 V, and the degenerated folded sinks, whose resistor drop was
+0.245 V there, kept only 0.128 V across them. Neither end of the fold
+window is free: the pair keeps 0.143 V, about four UT at 125 C. The sinks'
+drop is now smaller. A sink diode of 1.5 um x 6 um in place of 1 um x 5 um
+lowers bias_sink by 26 mV at tt, and resistors of 2 x 462 um in place of
+2 x 520 um keep the sink current at 1.46 uA. The drop is 0.175 V at tt and
+0.219 V at this crossing, where the sinks keep 0.153 V and the loop margin
+is 58.83 deg (58.99 deg at OUT 0.5 V). The seeded offset rises from 145 to
+148 uV.
 
-Each attempt below was judged by ``signoff sim`` of the loop, OTA, step,
+Every candidate was judged by ``signoff sim`` of the loop, OTA, step,
 settling and start-up benches, and the offset by a seeded run of the OTA
-bench's nominal point over seeds 1 to 100. The step and carry rows were held
-against the rule that a listed miss may not worsen by more than a tenth.
+bench's nominal point over seeds 1 to 100. A listed miss (the step and carry
+rows) was not allowed to worsen by more than a tenth. The table gives the
+candidates in the order tried.
 
 .. list-table::
    :header-rows: 1
 
-   * - Attempt
+   * - Candidate
      - Outcome
    * - cascode bias diode of two fingers in place of four, folds 18 mV higher
      - 58.1 deg at the crossing, but the pair and cascodes lost headroom and
        the OTA gain fell to 68.3 dB at fast_hot and 68.8 dB at slow_cold
-   * - sink diode 1.5 um, resistors 2 x 435 um
-     - 60.2 deg, but the loop bench at slow_cold settled on false points at
+   * - sink diode 1.5 x 5 um, resistors 2 x 435 um
+     - 60.2 deg, but the loop bench at slow_cold stopped on false points at
        codes 12 and 16 (mirror off, VC at 49 mV) after gmin stepping failed
-   * - sink diode 1.5 um, resistors 2 x 430 um
-     - 60.2 deg and every other row held, but VC after the 255 to 0 step at
-       fast_hot fell from 3.48 to 3.06 mV (``step.vc_min_mv``, listed)
-   * - sink diode 1.75 um, resistors 2 x 410 um
+   * - sink diode 1.5 x 5 um, resistors 2 x 430 um
+     - 60.2 deg, but VC after the 255 to 0 step at fast_hot fell from 3.48
+       to 3.06 mV (``step.vc_min_mv``, listed)
+   * - sink diode 1.75 x 5 um, resistors 2 x 410 um
      - 60.7 deg, but VC after the 255 to 0 step at tt fell to 99.2 mV
        against 100 mV, and the offset rose to 154 uV
-   * - sink diode 1.25 um, resistors 2 x 470 um (kept)
-     - every row above held, VC at fast_hot 3.17 mV
+   * - sink diode 1.25 x 5 um, resistors 2 x 470 um
+     - 58.7 deg and every sign-off row held, but the loop bench at ss,
+       1.32 V, -40 C and OUT 0.5 V lost its operating point at code 12
+   * - sink diode 1.25 x 5 um, resistors 2 x 465 um
+     - the loop bench at ff, 1.32 V, -40 C and OUT 1.22 V lost its operating
+       point at code 1
+   * - sink diode 1 x 4 um, resistors 2 x 470 um
+     - 58.4 deg, and the loop held at every crossing, but the step
+       overshoot at slow_cold rose from 29.0 to 33.9 %
+   * - sink diode 1.1 x 5 um, resistors 2 x 495 um
+     - 56.6 deg, but the step bench at slow_cold lost its operating point
+   * - sink diode 1.5 x 6 um, resistors 2 x 462 um (kept)
+     - 58.83 deg, every row of the table's benches held, VC at fast_hot
+       3.15 mV
 
-A sink diode of 1.25 um over 2 x 475 um resistors lost the slow_cold loop
-operating points at codes 128 and 255 in a scratch operating-point run. The
-slow_cold points of the loop bench move with small changes to the sink bias,
-so the kept values were also run at 32 further codes there, all regulated.
+Each lost operating point was a failure of ngspice's gmin and source
+stepping that ended on the transient fallback, whose point the benches'
+posts reject. Which bench lost its point moved with a few microns of
+resistor, so before the bench runs every candidate had its first operating
+points screened at the cold corners: the loop, step, settling, start-up,
+rail, function and full-scale decks at slow_cold, the full-scale decks at
+-40 C of tt and fast_hot, and the loop at ss and ff, 1.32 V, -40 C, with the
+loop's 11 codes and 32 further codes at slow_cold and at ss and ff, 1.32 V,
+-40 C. Seven more sink sizes failed that screen and the kept one passed it.
+The mismatch samples and the staircase were not screened.
 
 3 Layout failures
 =================

@@ -54,10 +54,10 @@ MOS doubled for wiring and wells, capacitors as drawn).
 | husmo_drivers | cells/husmo_drivers.spice | two-inverter bit drivers, NMOS pass and PMOS pull-ups from the VG rail | 3,942 drawn (151.7 x 26.0 um) |
 | husmo_gatebias | cells/husmo_gatebias.spice | unit replica that sets VG, VG rail with 67 pF | 47,176 estimated |
 | husmo_dumpref | cells/husmo_dumpref.spice | dump potential, follows UT, flipped-voltage follower with a PMOS shunt | 6,346 estimated |
-| husmo_ota | cells/husmo_ota.spice | folded-cascode OTA with degenerated sinks, common-source output stage and code-0 keep-alive sink | 15,327 estimated |
+| husmo_ota | cells/husmo_ota.spice | folded-cascode OTA with degenerated sinks, common-source output stage and code-0 keep-alive sink | 14,874 estimated |
 | husmo_cascode | cells/husmo_cascode.spice | output cascode MC with its feed-forward capacitor | 1,326 estimated |
 | husmo_bias | cells/husmo_bias.spice | specific-current bias reference with start-up | 5,386 estimated |
-| husmo | cells/husmo.spice | top level | 114,083 as the sum of the rows above, before the top-level wiring |
+| husmo | cells/husmo.spice | top level | 113,630 as the sum of the rows above, before the top-level wiring |
 | husmo_reg | rtl/husmo_reg.sv | 8-bit code register, load strobe, asynchronous reset to 8'h80 | 722 of standard cells (stock flow, run I) |
 
 The eight MIM capacitors of the VG rail (67 pF) take 45,000 um2, more than
