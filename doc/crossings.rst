@@ -13,7 +13,10 @@ figures below are from the run of 2026-12-25 on commit 063cf74, whose run
 folders are under ``build/crossings``. husmo_dumpref, husmo_ota and
 husmo_drivers were redesigned after that run and have not been run at the
 crossings, so the DUMP, dump reference and OTA columns describe the earlier
-blocks. The DUMP and dump reference columns
+blocks. The loop bench was run at every crossing on the circuits of commit
+f352a22, with OUT at 0.5 V and at VDD - 0.1 V (run L, ``signoff sim
+crossings/husmo_crossings.toml loop``, 2026-12-26). The DUMP and dump
+reference columns
 come from a second run of the dumpref bench alone on 2026-12-25, after the
 bench gained the gate-bias replica that returns its current through DUMP
 (``doc/failures.rst`` 2.6). The rail margin column was repeated on commit
@@ -205,11 +208,61 @@ slowest). The earlier dump stage kept its follower current at 0.545 uA or
 more and the earlier OTA kept 70 dB at every crossing. Neither figure has
 been measured on the present blocks at the crossings.
 
+The regulated-cascode loop margin of run L, the worst of the loop bench's
+11 codes, is given below for both ends of the output range. Every crossing
+holds the 55 deg limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - OUT 0.5 V (deg)
+     - OUT VDD - 0.1 V (deg)
+     - Worst code
+   * - tt
+     - 72.85
+     - 72.64
+     - 0
+   * - ss_low_hot
+     - 70.32
+     - 70.09
+     - 0
+   * - ff_low_hot
+     - 58.99
+     - 58.83
+     - 255
+   * - ff_high_cold
+     - 66.52
+     - 66.30
+     - 0
+   * - ss_high_cold
+     - 79.72
+     - 78.86
+     - 128
+   * - ss_bcs
+     - 67.28
+     - 67.09
+     - 0
+   * - ff_wcs
+     - 65.24
+     - 64.97
+     - 0
+   * - sf
+     - 73.19
+     - 72.99
+     - 0
+   * - fs
+     - 72.33
+     - 72.12
+     - 0
+
 3 Misses
 ========
 
 Two rows miss at one crossing. Both are listed in ``signoff/pending`` under
-the crossing configuration's name.
+the crossing configuration's name. The loop margin is lowest at ff_low_hot,
+58.83 deg at code 255 with OUT at VDD - 0.1 V (run L), where the OTA's
+folded sinks have the least headroom (``doc/failures.rst`` 2.17).
 
 The VG rail's output resistance and recovery miss at ss_low_hot (1520 Ohm
 and 0.104 us against 1300 Ohm and 0.1 us). Three attempts on a copy did not

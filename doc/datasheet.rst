@@ -125,15 +125,11 @@ sweep at each corner.
      - 125 C
      - bcs
 
-The figures come from run I, which is ``bash .ci/run`` on a clean clone of
-commit 5fc06de with an empty HOME, 2026-12-25 (31 minutes). Run I was red,
-because three slow_cold mismatch samples stopped in the staircase's start-up
-and the function bench stopped at fast_hot, so those two rows and the drawn
-blocks' own rows, which run I did not reach, come from run K, the same run
-on commit ddf5695, which mends both benches (green, 30 minutes, SIGNOFF
-OPEN for the whole circuit, SIGNOFF PASS for the drawn ladder and drivers).
-Every other figure of run K equals that of run I to the printed digit. The
-circuits are the same in both runs, and their run folders hold every
+The figures come from run M, which is ``bash .ci/run`` on a clean clone of
+commit f352a22 with an empty HOME, 2026-12-26 (22 minutes, green, SIGNOFF
+OPEN for the whole circuit, SIGNOFF PASS for the drawn ladder and drivers),
+except where a row names run L, the loop bench at the crossing corners on
+the circuits of the same commit. The run folders of run M hold every
 waveform behind the tables and plots.
 The whole-circuit benches simulate the
 capacitance-only extraction of the drawn ladder and drivers with every other
@@ -161,133 +157,133 @@ The specification's rows and their locked limits are given below.
      - Source
    * - DNL, all 256 codes
      - 0.7 LSB
-     - 0.0041 LSB (tt)
-     - 0.0041 LSB
-     - 0.0171 LSB (slow_cold, a)
-     - run I, extracted core
+     - 0.0042 LSB (tt)
+     - 0.0042 LSB
+     - 0.0207 LSB (slow_cold, a)
+     - run M, extracted core
    * - Endpoint INL, all 256 codes
      - 1 LSB
-     - 0.0045 LSB (tt)
-     - 0.0045 LSB
-     - 0.0291 LSB (slow_cold, a)
-     - run I, extracted core
+     - 0.0041 LSB (tt)
+     - 0.0041 LSB
+     - 0.0379 LSB (slow_cold, a)
+     - run M, extracted core
    * - Endpoint INL, stretch goal
      - 0.5 LSB
      - as above
      - as above
      - as above
-     - run I, extracted core
+     - run M, extracted core
    * - Endpoint INL, each of 20 mismatch samples at tt and slow_cold
      - 1 LSB
      - 0.121 LSB (tt)
-     - 0.377 LSB, worst of 20
-     - 0.533 LSB (slow_cold)
-     - run K, extracted core (b)
+     - 0.381 LSB, worst of 20
+     - 0.633 LSB (slow_cold)
+     - run M, extracted core (b)
    * - Full-scale error against 255/256 of the reference, over supply,
        temperature and OUT
      - 2 %
-     - 0.146 % (slow_cold)
+     - 0.144 % (slow_cold)
      - 0.221 %
      - 0.272 % (fast_hot)
-     - run I, extracted core
+     - run M, extracted core
    * - Midscale carry settling to 0.5 LSB, worse direction
      - 1 us
-     - 0.60 us (fast_hot)
+     - 0.59 us (fast_hot)
      - 0.60 us
-     - 0.63 us (slow_cold)
-     - run I, extracted core
+     - 0.62 us (slow_cold)
+     - run M, extracted core
    * - Loop phase margin, worst of 11 codes
      - 55 deg min.
-     - 59.9 deg (fast_hot)
-     - 72.8 deg
-     - 78.2 deg (slow_cold)
-     - run I, extracted core
+     - 60.7 deg (fast_hot)
+     - 72.7 deg
+     - 79.0 deg (slow_cold)
+     - run M, extracted core (c)
    * - VG rail phase margin, worst of codes 0, 128, 255
      - 55 deg min.
      - 61.7 deg (fast_hot)
      - 64.7 deg
      - 68.9 deg (slow_cold)
-     - run I, extracted core
+     - run M, extracted core
    * - Supply current, worst of codes 0, 128, 255, tt only
      - 80 uA
      - 
      - 46.1 uA (code 0)
      - 
-     - run I, extracted core
+     - run M, extracted core
    * - Start-up to 0.5 LSB after 1 us and 1 ms ramps
      - 50 us
      - 0 us (1 ms ramps)
-     - 17.7 us
-     - 17.7 us (tt, 1 us)
-     - run I, extracted core
+     - 17.8 us
+     - 17.8 us (tt, 1 us)
+     - run M, extracted core
    * - Whole circuit, 40 codes every 2 us, worst settled error, tt only
      - 6.1 LSB
      - 
-     - 3.93 LSB
+     - 3.84 LSB
      - 
-     - run K, extracted core
+     - run M, extracted core
    * - Whole circuit, as above, every corner
      - 6.1 LSB
-     - 1.37 LSB (slow_cold)
-     - 3.93 LSB
-     - 5.24 LSB (fast_hot)
-     - run K, extracted core
+     - 1.58 LSB (slow_cold)
+     - 3.84 LSB
+     - 5.02 LSB (fast_hot)
+     - run M, extracted core
    * - Worst-code INL, model against transistors, tt only
      - 0.2 LSB
      - 
-     - 0.0007 LSB
+     - 0.0008 LSB
      - 
-     - run I, model and extracted core
+     - run M, model and extracted core
    * - INL shift under a forced sum-to-dump offset of -3 and +3 mV,
        ngspice against the model
      - 0.2 LSB
      - 0.0004 LSB (tt, +3 mV)
      - 0.0005 LSB
      - 0.0018 LSB (fast_hot, -3 mV)
-     - run I, model and extracted ladder
+     - run M, model and extracted ladder
    * - Share of 1000 model mismatch samples with INL within 1 LSB,
        stretch goal
      - 99 % min.
      - 100 %
      - 100 %
      - 100 %
-     - run I, model
+     - run M, model
    * - Register bench against its reference model, failed checks
      - 0
      - 
      - 0
      - 
-     - run I, register
+     - run M, register
    * - Clock cycles checked by the register bench
      - 1000 min.
      - 
      - 2000
      - 
-     - run I, register
+     - run M, register
    * - Register outputs unknown after reset, in Icarus
      - 0
      - 
      - 0
      - 
-     - run I, register
+     - run M, register
    * - Worst setup slack of the routed register, slow and fast corners
      - 0 ns min.
      - 
      - 14.74 ns (slow)
      - 
-     - run I, register flow
+     - run M, register flow
    * - Worst hold slack of the routed register, slow and fast corners
      - 0 ns min.
      - 
      - 0.061 ns (fast)
      - 
-     - run I, register flow
+     - run M, register flow
    * - Violations left after detailed routing of the register
      - 0
      - 
      - 0
      - 
-     - run I, register flow
+     - run M, register flow
 
 A limit without "min." is a maximum, of the magnitude for DNL and INL. The
 notes of the table are as follows.
@@ -299,8 +295,15 @@ gmin stepping. At tt the staircase agrees with the DC sweep within
 
 (b) The samples take the staircase at both corners. It starts from the
 operating point at code 255, or from a supply ramp where that run fails in
-ngspice. In run K every sample started from the operating point, and no
+ngspice. In run M every sample started from the operating point, and no
 figure comes from ngspice's transient fallback.
+
+(c) The loop margin is lowest at the crossing ff, 1.08 V, 125 C with bcs
+passives, outside the three corners, where it reads 58.83 deg at code 255
+with OUT at VDD - 0.1 V and 58.99 deg with OUT at 0.5 V (run L, the loop
+bench of ``crossings/husmo_crossings.toml`` at every crossing on the
+circuits of commit f352a22, 2026-12-26). ``doc/crossings.rst`` gives every
+crossing.
 
 2.2 Project rows
 ----------------
@@ -322,171 +325,171 @@ The project's own rows cover the design-review cases and the block budgets.
      - 87.5 mV (fast_hot)
      - 184.1 mV
      - 229.9 mV (slow_cold)
-     - run I, extracted core
+     - run M, extracted core
    * - SUM - DUMP, every code
      - 100 uV
-     - 7.4 uV (tt)
-     - 7.4 uV
-     - 56.4 uV (slow_cold)
-     - run I, extracted core
+     - 6.7 uV (tt)
+     - 6.7 uV
+     - 74.2 uV (slow_cold)
+     - run M, extracted core
    * - IREF, DC, every code
      - 50 mV min.
      - 84.4 mV (slow_cold)
      - 97.3 mV
      - 119.1 mV (fast_hot)
-     - run I, extracted core
+     - run M, extracted core
    * - IREF during the midscale carry
      - 50 mV min.
      - 64.4 mV (slow_cold)
      - 76.4 mV
      - 95.2 mV (fast_hot)
-     - run I, extracted core
+     - run M, extracted core
    * - Midscale carry glitch, beyond the band from initial to final value
      - 8 LSB
      - 11.7 LSB (slow_cold), missed
      - 19.8 LSB, missed
-     - 24.1 LSB (fast_hot), missed
-     - run I, extracted core
+     - 24.3 LSB (fast_hot), missed
+     - run M, extracted core
    * - IREF in the start-up ramps, once the output carries its code
      - 50 mV min.
-     - 73.4 mV (slow_cold)
+     - 73.9 mV (slow_cold)
      - 79.0 mV
      - 101.2 mV (fast_hot)
-     - run I, extracted core
+     - run M, extracted core
    * - Bit-7 switch gate edge, 10 to 90 %, during the carry
      - 20 ns
      - 8.0 ns (tt)
      - 8.0 ns
      - 12.0 ns (fast_hot)
-     - run I, extracted core
+     - run M, extracted core
    * - Drain-end I_REF/I_Dsat of a ladder copy
      - 0.85 to 0.95
      - 0.888 (fast_hot)
      - 0.907
      - 0.919 (slow_cold)
-     - run I, schematic
+     - run M, schematic
    * - VG rail output resistance
      - 1300 Ohm
      - 964 Ohm (slow_cold)
      - 965 Ohm
      - 1046 Ohm (fast_hot)
-     - run I, schematic
+     - run M, schematic
    * - VG recovery time constant after a 5 pC step
      - 0.1 us
      - 0.054 us (fast_hot)
      - 0.058 us
      - 0.092 us (slow_cold)
-     - run I, schematic
+     - run M, schematic
    * - Gate-bias generator current
      - 25 uA
      - 9.4 uA (slow_cold)
      - 12.4 uA
      - 16.8 uA (fast_hot)
-     - run I, schematic
+     - run M, schematic
    * - DUMP movement over a 0 to 25 uA dump load
      - 10 mV
      - 4.7 mV (slow_cold)
      - 5.5 mV
      - 6.5 mV (fast_hot)
-     - run I, schematic
+     - run M, schematic
    * - DUMP output resistance, least over 0 to 25 uA
      - 1 Ohm min.
      - 90 Ohm (slow_cold)
      - 102 Ohm
      - 118 Ohm (fast_hot)
-     - run I, schematic
+     - run M, schematic
    * - Dump loop phase margin, worst over 0 to 25 uA
      - 55 deg min.
      - 56.7 deg (slow_cold)
      - 57.8 deg
      - 58.8 deg (fast_hot)
-     - run I, schematic
+     - run M, schematic
    * - Dump follower current over a 0 to 25 uA dump load
      - 0.1 uA min.
      - 0.37 uA (slow_cold)
      - 0.47 uA
      - 0.73 uA (fast_hot)
-     - run I, schematic
+     - run M, schematic
    * - Dump reference current at code 0
      - 24 uA
      - 22.05 uA (slow_cold)
      - 22.53 uA
      - 23.37 uA (fast_hot)
-     - run I, schematic
+     - run M, schematic
    * - Bias core current
      - 6 uA
      - 1.98 uA (slow_cold)
      - 2.47 uA
      - 2.91 uA (fast_hot)
-     - run I, schematic
+     - run M, schematic
    * - OTA open-loop DC gain
      - 70 dB min.
-     - 71.2 dB (fast_hot)
-     - 82.9 dB
-     - 82.9 dB (tt)
-     - run I, schematic
+     - 71.8 dB (fast_hot)
+     - 82.7 dB
+     - 82.7 dB (tt)
+     - run M, schematic
    * - OTA current
      - 14 uA
-     - 8.07 uA (slow_cold)
-     - 9.87 uA
-     - 12.84 uA (fast_hot)
-     - run I, schematic
+     - 8.03 uA (slow_cold)
+     - 9.86 uA
+     - 12.85 uA (fast_hot)
+     - run M, schematic
    * - OTA bias settling
      - 1 us
-     - 0.56 us (slow_cold)
+     - 0.55 us (slow_cold)
      - 0.70 us
-     - 0.96 us (fast_hot)
-     - run I, schematic
+     - 0.92 us (fast_hot)
+     - run M, schematic
    * - Full-scale steps, settled to 0.5 LSB within 2 us of each edge
      - 2 us
      -
      - not settled at any corner, missed
      -
-     - run I, extracted core
+     - run M, extracted core
    * - Full-scale steps, excursion beyond the band from initial to final value, of full scale
      - 25 %
-     - 29.0 % (slow_cold), missed
-     - 37.9 %, missed
-     - 61.4 % (fast_hot), missed
-     - run I, extracted core
+     - 26.9 % (slow_cold), missed
+     - 37.5 %, missed
+     - 57.9 % (fast_hot), missed
+     - run M, extracted core
    * - IREF during the full-scale steps
      - 50 mV min.
-     - 37.7 mV (fast_hot), missed
-     - 62.7 mV
-     - 62.7 mV (tt)
-     - run I, extracted core
+     - 39.7 mV (fast_hot), missed
+     - 62.1 mV
+     - 62.1 mV (tt)
+     - run M, extracted core
    * - VC after the step from 255 to 0
      - 100 mV min.
-     - 3.5 mV (fast_hot), missed
-     - 101.6 mV
-     - 216.5 mV (slow_cold)
-     - run I, extracted core
+     - 3.1 mV (fast_hot), missed
+     - 101.3 mV
+     - 215.2 mV (slow_cold)
+     - run M, extracted core
    * - Bit-7 gate edges in the full-scale steps, 10 to 90 %
      - 20 ns
      - 44.5 ns (slow_cold), missed
      - 63.1 ns, missed
      - 71.2 ns (fast_hot), missed
-     - run I, extracted core
+     - run M, extracted core
    * - Bit-7 rise over fall in the full-scale steps
      - 2
-     - 5.78 (fast_hot), missed
-     - 7.84, missed
-     - 7.84 (tt), missed
-     - run I, extracted core
+     - 5.77 (fast_hot), missed
+     - 7.85, missed
+     - 7.85 (tt), missed
+     - run M, extracted core
    * - DNL at all 256 codes, nominal, with the loop's systematic offset
      - 0.7 LSB
-     - 0.0037 LSB (tt)
-     - 0.0037 LSB
-     - 0.0102 LSB (fast_hot)
-     - run I, model
+     - 0.0039 LSB (tt)
+     - 0.0039 LSB
+     - 0.0105 LSB (fast_hot)
+     - run M, model
    * - Endpoint INL at all 256 codes, nominal, as above
      - 1 LSB
-     - 0.0038 LSB (tt)
-     - 0.0038 LSB
-     - 0.0234 LSB (fast_hot)
-     - run I, model
+     - 0.0034 LSB (tt)
+     - 0.0034 LSB
+     - 0.0242 LSB (fast_hot)
+     - run M, model
 
-The drawn blocks also pass rows of their own in run K. The extracted ladder
+The drawn blocks also pass rows of their own in run M. The extracted ladder
 alone, with SUM and DUMP held at the corner's dump potential, gives DNL of
 0.0040 to 0.0074 LSB against 0.7 LSB. The extracted drivers alone give bit-7 edges of
 6.3 to 9.3 ns against 20 ns at the lowest VG.
@@ -495,9 +498,9 @@ alone, with SUM and DUMP held at the corner's dump potential, gives DNL of
 ================
 
 The curves of sections 3.1 to 3.5 are drawn by ``scripts/plots.py`` from the
-run folders of run I (build/signoff/husmo/spec of its clone)::
+run folders of run M (build/signoff/husmo/spec of its clone)::
 
-   make plots RUN_NAME="run I" \
+   make plots RUN_NAME="run M" \
         PLOTS="linearity settling step startup yield agreement"
 
 3.1 Linearity
@@ -507,11 +510,11 @@ DNL and endpoint INL of the whole circuit against code are shown at the
 three corners. The slow_cold curve comes from the transient staircase, the
 others from the DC sweep. At slow_cold and fast_hot the DNL alternates from
 code to code by about 0.01 LSB, the split of the last stage, and the INL
-stays within 0.03 LSB.
+stays within 0.04 LSB.
 
 .. figure:: linearity.png
 
-   DNL and endpoint INL, extracted core, run I.
+   DNL and endpoint INL, extracted core, run M.
 
 3.2 Midscale carry
 ------------------
@@ -519,14 +522,14 @@ stays within 0.03 LSB.
 The carry from code 127 to 128 toggles every bit. The output error after
 each edge is shown against the 0.5 LSB band, with the final value taken from
 a DC run of the same deck. In the first nanoseconds the output leaves the
-band from initial to final value by 11.7 to 24.1 LSB, in both directions,
+band from initial to final value by 11.7 to 24.3 LSB, in both directions,
 from the droop of VG as the drivers share their charge with the rail and
 from the channel charge of the switches (doc/failures.rst 2.14, 2.16). It
-rings once and enters the 0.5 LSB band for good within 0.63 us of the edge.
+rings once and enters the 0.5 LSB band for good within 0.62 us of the edge.
 
 .. figure:: settling.png
 
-   Midscale carry into the 2 pF node, extracted core, run I.
+   Midscale carry into the 2 pF node, extracted core, run M.
 
 3.3 Full-scale steps
 --------------------
@@ -535,16 +538,16 @@ The steps from code 0 to 255 at 1 us, back to 0 at 3 us and to 255 again at
 5 us are shown with IREF and VC. On each step to 255 VC must rise about
 0.2 V before MC takes the full-scale current, the ladder meanwhile pulls SUM
 below DUMP, and the release of the dump load lifts DUMP, and VG with it, by
-about 100 mV for about 1 us. The output overshoots by 29 to 61 % of full
+about 100 mV for about 1 us. The output overshoots by 27 to 58 % of full
 scale and is not within 0.5 LSB 2 us after the edge at any corner. After
 the step to code 0 at fast_hot, VC falls to ground, MC turns off and IREF
-falls to 37.7 mV, so the second step to 255 starts later and overshoots
+falls to 39.7 mV, so the second step to 255 starts later and overshoots
 most. These rows are listed as missed (doc/failures.rst 2.1, 2.11, 2.15,
 2.16).
 
 .. figure:: step.png
 
-   Full-scale steps, extracted core, run I.
+   Full-scale steps, extracted core, run M.
 
 3.4 Start-up
 ------------
@@ -553,14 +556,14 @@ The supply ramps from zero to its corner value in 1 us, starting at 1 us,
 with the code at 128. At fast_hot the output comes up with the supply,
 overshoots to about 15 uA and settles 10.4 us after the ramp ends. At tt and
 slow_cold the output stays near zero until the loop closes, about 14 us and
-11 us after the ramp, and settles 17.7 us and 15.1 us after it. IREF sits
-near 35 mV until then and is at least 79.0 mV and 73.4 mV once the output
+11 us after the ramp, and settles 17.8 us and 15.9 us after it. IREF sits
+near 35 mV until then and is at least 79.0 mV and 73.9 mV once the output
 carries its code current. With a 1 ms ramp the output is settled when the
 ramp ends at every corner.
 
 .. figure:: startup.png
 
-   Start-up after a 1 us ramp, extracted core, run I.
+   Start-up after a 1 us ramp, extracted core, run M.
 
 3.5 Model
 ---------
@@ -576,22 +579,23 @@ sigma, from its input pair's area) acts through the same offset network.
 The stage benches take the ladder's schematic, and the ladders that the
 model is compared with are extracted.
 
-At tt the model's worst-code INL is 0.0038 LSB against the transistors'
-0.0045 LSB, and the two curves differ by 0.0010 LSB at most at one code. An
+At tt the model's worst-code INL is 0.0034 LSB against the transistors'
+0.0041 LSB, and the two curves differ by 0.0011 LSB at most at one code. An
 offset of -3 or +3 mV forced between SUM and DUMP moves the INL of the
 extracted ladder by 1.61 to 1.82 LSB, and the model gives that shift
 within 0.0018 LSB at every code and corner. Of 1000 seeded mismatch samples
 per corner, every one lies within 1 LSB. The worst sample reads 0.566 LSB at
-tt, 0.684 LSB at slow_cold and 0.456 LSB at fast_hot, and the median 0.227,
-0.282 and 0.175 LSB. The 40 transistor samples of run K read 0.121 to 0.377 LSB at tt and 0.149 to 0.533 LSB at slow_cold.
+tt, 0.681 LSB at slow_cold and 0.457 LSB at fast_hot, and the median 0.227,
+0.283 and 0.175 LSB. The 40 transistor samples of run M read 0.121 to
+0.381 LSB at tt and 0.146 to 0.633 LSB at slow_cold.
 
 .. figure:: agreement.png
 
-   Endpoint INL of the model against the whole circuit at tt, run I.
+   Endpoint INL of the model against the whole circuit at tt, run M.
 
 .. figure:: yield.png
 
-   Worst endpoint INL of 1000 model samples at each corner, run I.
+   Worst endpoint INL of 1000 model samples at each corner, run M.
 
 3.6 Drawn core
 --------------
@@ -624,14 +628,14 @@ corner, and given below in LSB rms (1 LSB is 78.1 nA).
      - Source
    * - 10 Hz to 100 kHz
      - 0.0079 LSB
-     - 0.0069 LSB
-     - 0.0079 LSB
-     - run I, ``.noise``, schematic and extracted core
+     - 0.0070 LSB
+     - 0.0078 LSB
+     - run M, ``.noise``, schematic and extracted core
    * - 10 Hz to 1 MHz
-     - 0.180 LSB
-     - 0.134 LSB
-     - 0.275 LSB
-     - run I, ``.noise``, schematic and extracted core
+     - 0.179 LSB
+     - 0.135 LSB
+     - 0.269 LSB
+     - run M, ``.noise``, schematic and extracted core
 
 In run H the density at tt fell from 15 pA/rtHz at 10 Hz to about
 1.5 pA/rtHz near 7 kHz and rose above 100 kHz to 29 pA/rtHz at 1 MHz, so the
@@ -679,7 +683,7 @@ footprints, MOS doubled for wiring and wells, capacitors as drawn).
      - sum, before the top-level wiring
    * - husmo_reg
      - 722
-     - run I, register flow, standard cells placed in a 65 um x 65 um core
+     - run M, register flow, standard cells placed in a 65 um x 65 um core
 
 The eight MIM capacitors of the VG rail (67 pF) take 45,000 um2, more than the
 drawn ladder.
@@ -693,7 +697,7 @@ drawn ladder.
 An external sink must draw 20 uA out of IREF. The ladder holds IREF about
 0.1 V above VSS, and the sink must keep working down to 50 mV, which is the
 lowest IREF that the rows accept. The benches give the reference through
-50 MOhm and 0.5 pF of mirror output. IREF falls to 37.7 mV after a
+50 MOhm and 0.5 pF of mirror output. IREF falls to 39.7 mV after a
 full-scale step to code 0 at fast_hot (section 2.2), where a real sink can
 drop out, and to about 35 mV during the start-up at tt and slow_cold, before
 the output first carries its code current (section 3.4).
@@ -710,7 +714,7 @@ benches load it with 2 pF through 1 kOhm. The output current flows into OUT.
 Code 0 does not give zero current. A keep-alive sink in the OTA holds MC on,
 so that the loop stays closed at code 0 and leaves it without railing VC.
 The sink adds 0.56 LSB at tt, 0.39 LSB at slow_cold and 0.84 LSB at
-fast_hot to every code (linearity bench, run I). Endpoint INL and DNL do not see
+fast_hot to every code (linearity bench, run M). Endpoint INL and DNL do not see
 it.
 
 6.4 Reset code
@@ -785,7 +789,7 @@ stays within 0.888 to 0.919, as listed below.
 .. list-table::
    :header-rows: 1
 
-   * - Gatebias bench, schematic, run I
+   * - Gatebias bench, schematic, run M
      - tt
      - slow_cold
      - fast_hot

@@ -917,9 +917,9 @@ the step and carry rows stay listed in signoff/pending.
 ------------------------------------
 The regulated-cascode loop read 54.93 deg at code 255 with OUT at VDD - 0.1 V
 at ff, 1.08 V, 125 C with bcs passives, and 55.10 deg with OUT at 0.5 V
-(loop bench of ``crossings/husmo_crossings.toml``, run L). The input pair's
-n-well sits on VDD, so at 1.08 V its weaker body effect leaves the tail at
-0.516 V against 0.556 V at 1.32 V. The fold nodes, referred to the tail,
+(loop bench of ``crossings/husmo_crossings.toml`` on commit eb138b7, run
+N). The input pair's n-well sits on VDD, so at 1.08 V its weaker body
+effect leaves the tail at 0.516 V against 0.556 V at 1.32 V. The fold nodes, referred to the tail,
 fall to 0.373 V, and the degenerated folded sinks, whose resistor drop was
 0.245 V there, kept only 0.128 V across them. Neither end of the fold
 window is free: the pair keeps 0.143 V, about four UT at 125 C. The sinks'

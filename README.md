@@ -58,7 +58,7 @@ MOS doubled for wiring and wells, capacitors as drawn).
 | husmo_cascode | cells/husmo_cascode.spice | output cascode MC with its feed-forward capacitor | 1,326 estimated |
 | husmo_bias | cells/husmo_bias.spice | specific-current bias reference with start-up | 5,386 estimated |
 | husmo | cells/husmo.spice | top level | 113,630 as the sum of the rows above, before the top-level wiring |
-| husmo_reg | rtl/husmo_reg.sv | 8-bit code register, load strobe, asynchronous reset to 8'h80 | 722 of standard cells (stock flow, run I) |
+| husmo_reg | rtl/husmo_reg.sv | 8-bit code register, load strobe, asynchronous reset to 8'h80 | 722 of standard cells (stock flow, run M) |
 
 The eight MIM capacitors of the VG rail (67 pF) take 45,000 um2, more than
 the drawn ladder. No row asks for their area, so they are kept until the rail
@@ -73,52 +73,50 @@ blocks are simulated from their schematics, and the model from one-stage
 benches of the ladder's schematic stages that its own benches run at each
 corner.
 
-The figures below come from run I, which is `bash .ci/run` on a clean clone
-of commit 5fc06de with an empty HOME, 2026-12-25 (31 min). Run I was red:
-three slow_cold mismatch samples stopped in the staircase's start-up and
-the function bench stopped at fast_hot (doc/failures.rst 2.13, 4.8), so the
-linearity of the mismatch samples, the function figures and the drawn
-blocks' own rows come from run K, the same run on commit ddf5695, which
-mends both benches (green, 30 min, SIGNOFF OPEN for the whole circuit with
-its four planted faults caught, SIGNOFF PASS for the drawn ladder and
-drivers with the ladder's planted fault caught). The circuits are the same
-in both runs, and every other figure of run K equals that of run I to the
-printed digit. The earlier runs named in doc/failures.rst are run A (`bash
-.ci/run` on a clean clone of commit f995fbf), run B (`signoff sim` of every
-bench at the three corners on commit 32146fa), run C (the dumpref bench on
-commit d66955e), run D (the loop and rail benches with gmin stepped by a
-factor of 100 on the circuits of commit 1405b7d), run E (the dumpref,
-startup, rail, settling, function and step benches on commit 029e634), run
-G (`bash .ci/run` on commit a3c7802) and run H (the same on commit
-101d133). Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C) and
-fast_hot (ff, 1.32 V, 125 C). The table gives every locked row and the
-project's own rows.
+The figures below come from run M, which is `bash .ci/run` on a clean clone
+of commit f352a22 with an empty HOME, 2026-12-26 (22 min, green, SIGNOFF
+OPEN for the whole circuit with its four planted faults caught, SIGNOFF
+PASS for the drawn ladder and drivers with the ladder's planted fault
+caught). The loop margin at the crossing corners comes from run L, the loop
+bench of crossings/husmo_crossings.toml at every crossing on the circuits
+of commit f352a22 (doc/crossings.rst). The earlier runs named in
+doc/failures.rst are run A (`bash .ci/run` on a clean clone of commit
+f995fbf), run B (`signoff sim` of every bench at the three corners on
+commit 32146fa), run C (the dumpref bench on commit d66955e), run D (the
+loop and rail benches with gmin stepped by a factor of 100 on the circuits
+of commit 1405b7d), run E (the dumpref, startup, rail, settling, function
+and step benches on commit 029e634), run G (`bash .ci/run` on commit
+a3c7802), run H (the same on commit 101d133), run I (the same on commit
+5fc06de) and run N (the loop bench of crossings/husmo_crossings.toml at
+every crossing on commit eb138b7). Corners are tt (1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 125 C). The table gives every
+locked row and the project's own rows.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Source |
 |---|---|---|---|---|---|
-| DNL, all 256 codes | within 0.7 LSB | 0.0041 LSB | 0.0171 LSB (staircase) | 0.0103 LSB | extracted |
-| Endpoint INL | within 1 LSB (stretch 0.5) | 0.0045 LSB | 0.0291 LSB (staircase) | 0.0226 LSB | extracted |
-| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.377 LSB (all 20 samples) | 0.533 LSB (all 20 samples) | | extracted, run K |
+| DNL, all 256 codes | within 0.7 LSB | 0.0042 LSB | 0.0207 LSB (staircase) | 0.0105 LSB | extracted |
+| Endpoint INL | within 1 LSB (stretch 0.5) | 0.0041 LSB | 0.0379 LSB (staircase) | 0.0233 LSB | extracted |
+| Endpoint INL, 20 mismatch samples, worst | within 1 LSB | 0.381 LSB (all 20 samples) | 0.633 LSB (all 20 samples) | | extracted |
 | Full-scale error, worst of supply, temperature and OUT | within 2 % | 0.221 % | 0.188 % | 0.272 % | extracted |
-| Midscale carry settling, worse direction | 1 us or less | 0.60 us | 0.63 us | 0.60 us | extracted |
-| Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 72.8 deg | 78.2 deg | 59.9 deg | extracted |
+| Midscale carry settling, worse direction | 1 us or less | 0.60 us | 0.62 us | 0.59 us | extracted |
+| Loop phase margin, worst of codes 0 to 255 | 55 deg or more | 72.7 deg | 79.0 deg | 60.7 deg | extracted |
 | VG rail phase margin, worst of codes 0, 128, 255 | 55 deg or more | 64.7 deg | 68.9 deg | 61.7 deg | extracted |
 | Supply current, worst of codes 0, 128, 255 | 80 uA or less | 46.1 uA | | | extracted |
-| Start-up after 1 us and 1 ms ramps | 50 us or less | 17.7 us | 15.1 us | 10.4 us | extracted |
-| Function, 40 codes every 2 us through the register, worst settled error | 6.1 LSB | 3.93 LSB | 1.37 LSB | 5.24 LSB | extracted, register as kit cells, run K |
-| SUM - DUMP, every code | 100 uV or less | 7.4 uV | 56.4 uV | 50.5 uV | extracted |
+| Start-up after 1 us and 1 ms ramps | 50 us or less | 17.8 us | 15.9 us | 10.4 us | extracted |
+| Function, 40 codes every 2 us through the register, worst settled error | 6.1 LSB | 3.84 LSB | 1.58 LSB | 5.02 LSB | extracted, register as kit cells |
+| SUM - DUMP, every code | 100 uV or less | 6.7 uV | 74.2 uV | 51.6 uV | extracted |
 | VC margin inside 0.1 V to VDD - 0.3 V | 0 or more | 184 mV | 230 mV | 87 mV | extracted |
 | IREF, DC, every code | 50 mV or more | 97.3 mV | 84.4 mV | 119.1 mV | extracted |
 | IREF during the carry | 50 mV or more | 76.4 mV | 64.4 mV | 95.2 mV | extracted |
-| Midscale carry glitch, beyond the band from initial to final value | 8 LSB or less | 19.8 LSB (missed) | 11.7 LSB (missed) | 24.1 LSB (missed) | extracted |
+| Midscale carry glitch, beyond the band from initial to final value | 8 LSB or less | 19.8 LSB (missed) | 11.7 LSB (missed) | 24.3 LSB (missed) | extracted |
 | Bit-7 drive edge during the carry, 10 to 90 % | 20 ns or less | 8.0 ns | 10.0 ns | 12.0 ns | extracted |
 | Full-scale steps, settled to 0.5 LSB 2 us after each edge | 2 us or less | not settled (missed) | not settled (missed) | not settled (missed) | extracted |
-| Full-scale steps, excursion beyond the band from initial to final value | 25 % or less | 37.9 % (missed) | 29.0 % (missed) | 61.4 % (missed) | extracted |
-| IREF during the full-scale steps | 50 mV or more | 62.7 mV | 53.8 mV | 37.7 mV (missed) | extracted |
-| VC after the 255 to 0 step | 100 mV or more | 101.6 mV | 216.5 mV | 3.5 mV (missed) | extracted |
+| Full-scale steps, excursion beyond the band from initial to final value | 25 % or less | 37.5 % (missed) | 26.9 % (missed) | 57.9 % (missed) | extracted |
+| IREF during the full-scale steps | 50 mV or more | 62.1 mV | 52.0 mV | 39.7 mV (missed) | extracted |
+| VC after the 255 to 0 step | 100 mV or more | 101.3 mV | 215.2 mV | 3.1 mV (missed) | extracted |
 | Bit-7 gate edges in the full-scale steps, 10 to 90 % | 20 ns or less | 63.1 ns (missed) | 44.5 ns (missed) | 71.2 ns (missed) | extracted |
-| Bit-7 rise over fall in the full-scale steps | 2 or less | 7.84 (missed) | 6.10 (missed) | 5.78 (missed) | extracted |
-| IREF after the start-up ramps | 50 mV or more | 79.0 mV | 73.4 mV | 101.2 mV | extracted |
+| Bit-7 rise over fall in the full-scale steps | 2 or less | 7.85 (missed) | 6.10 (missed) | 5.77 (missed) | extracted |
+| IREF after the start-up ramps | 50 mV or more | 79.0 mV | 73.9 mV | 101.2 mV | extracted |
 | Drain-end I_REF/I_Dsat | 0.85 to 0.95 | 0.907 | 0.919 | 0.888 | schematic |
 | VG rail output resistance | 1300 Ohm or less | 965 Ohm | 964 Ohm | 1046 Ohm | schematic |
 | VG recovery time constant | 0.1 us or less | 0.058 us | 0.092 us | 0.054 us | schematic |
@@ -129,17 +127,17 @@ project's own rows.
 | Dump follower current | 0.1 uA or more | 0.47 uA | 0.37 uA | 0.73 uA | schematic |
 | Dump reference current at code 0 | 24 uA or less | 22.53 uA | 22.05 uA | 23.37 uA | schematic |
 | Bias core current | 6 uA or less | 2.47 uA | 1.98 uA | 2.91 uA | schematic |
-| OTA open-loop gain | 70 dB or more | 82.9 dB | 74.8 dB | 71.2 dB | schematic |
-| OTA current | 14 uA or less | 9.87 uA | 8.07 uA | 12.84 uA | schematic |
-| OTA bias settling | 1 us or less | 0.70 us | 0.56 us | 0.96 us | schematic |
-| Ladder DNL alone, SUM held at DUMP | within 0.7 LSB | 0.0049 LSB | 0.0040 LSB | 0.0074 LSB | extracted, ladder configuration, run K |
-| Bit-7 edge of the drivers alone | 20 ns or less | 6.3 ns | 6.7 ns | 9.3 ns | extracted, drivers configuration, run K |
-| Worst-code INL, model against transistors | 0.2 LSB or less | 0.0007 LSB | | | model and extracted |
-| INL shift at -3 and +3 mV SUM - DUMP, ngspice against the model, every code | 0.2 LSB or less | 0.0005 LSB | 0.0005 LSB | 0.0018 LSB | model and extracted ladder |
+| OTA open-loop gain | 70 dB or more | 82.7 dB | 73.8 dB | 71.8 dB | schematic |
+| OTA current | 14 uA or less | 9.86 uA | 8.03 uA | 12.85 uA | schematic |
+| OTA bias settling | 1 us or less | 0.70 us | 0.55 us | 0.92 us | schematic |
+| Ladder DNL alone, SUM held at DUMP | within 0.7 LSB | 0.0049 LSB | 0.0040 LSB | 0.0074 LSB | extracted, ladder configuration |
+| Bit-7 edge of the drivers alone | 20 ns or less | 6.3 ns | 6.7 ns | 9.3 ns | extracted, drivers configuration |
+| Worst-code INL, model against transistors | 0.2 LSB or less | 0.0008 LSB | | | model and extracted |
+| INL shift at -3 and +3 mV SUM - DUMP, ngspice against the model, every code | 0.2 LSB or less | 0.0005 LSB | 0.0006 LSB | 0.0018 LSB | model and extracted ladder |
 | Model mismatch samples within 1 LSB, of 1000 (stretch 99 %) | 99 % or more | 100 % | 100 % | 100 % | model |
-| Model DNL, nominal | within 0.7 LSB | 0.0037 LSB | 0.0074 LSB | 0.0102 LSB | model |
-| Model endpoint INL, nominal | within 1 LSB | 0.0038 LSB | 0.0119 LSB | 0.0234 LSB | model |
-| Output noise at code 128, 10 Hz to 100 kHz (1 MHz) | | 0.0079 (0.180) LSB rms | 0.0069 (0.134) LSB rms | 0.0079 (0.275) LSB rms | estimate from .noise |
+| Model DNL, nominal | within 0.7 LSB | 0.0039 LSB | 0.0090 LSB | 0.0105 LSB | model |
+| Model endpoint INL, nominal | within 1 LSB | 0.0034 LSB | 0.0161 LSB | 0.0242 LSB | model |
+| Output noise at code 128, 10 Hz to 100 kHz (1 MHz) | | 0.0079 (0.179) LSB rms | 0.0070 (0.135) LSB rms | 0.0078 (0.269) LSB rms | estimate from .noise |
 | Register testbench, failed checks over 2000 cycles | 0 | 0 | | | RTL and gate level |
 | Register outputs unknown after reset | 0 | 0 | | | RTL and gate level |
 | Register setup and hold slack at 50 MHz, slow and fast corners, 5 % derate | 0 ns or more | 14.74 ns, 0.061 ns | | | stock flow, routed |
@@ -152,10 +150,14 @@ the DC sweep there needs gmin stepping. At tt the staircase agrees with the
 DC sweep within 0.0062 LSB at every code (doc/failures.rst 2.13). The
 mismatch samples take the staircase at both corners. It starts from the
 operating point at code 255, or from a supply ramp where that run fails in
-ngspice (in run K every sample started from the operating point). No
+ngspice (in run M every sample started from the operating point). No
 figure in the table comes from ngspice's transient fallback. SUM - DUMP in the mismatch samples is the OTA's random
-offset, about constant over the codes (up to 0.54 mV in the samples of run
-K), which the INL figures include.
+offset, about constant over the codes (up to 0.72 mV in the samples of run
+M), which the INL figures include.
+
+Outside the three corners the loop margin is lowest at ff, 1.08 V, 125 C,
+where it reads 58.83 deg at code 255 with OUT at VDD - 0.1 V (run L,
+doc/crossings.rst).
 
 The full-scale steps miss their settling, excursion and edge rows at every
 corner, and VC and IREF at fast_hot, and the carry glitch misses at every
@@ -206,7 +208,7 @@ curves from the run folders of the last sign-off, `make crossings` runs each blo
 The DAC takes a 20 uA reference into IREF, which must stay at 50 mV or more.
 Code 0 is not zero: a keep-alive sink in the OTA holds MC on, so that the
 loop stays closed, and adds 0.56 LSB at tt, 0.39 LSB at slow_cold and 0.84 LSB
-at fast_hot (linearity bench, run I) to every code. Endpoint INL and DNL
+at fast_hot (linearity bench, run M) to every code. Endpoint INL and DNL
 do not see it. The output node may sit anywhere from 0.5 V to VDD - 0.1 V.
 
 The project needs these tools on the machine: ngspice with the kit's OSDI
