@@ -915,26 +915,26 @@ the step and carry rows stay listed in signoff/pending.
 
 2.17 Loop margin at ff, 1.08 V, 125 C
 ------------------------------------
-The regulated-cascode loop read 54.93 deg at code 255 with OUT at VDD - 0.1 V
-at ff, 1.08 V, 125 C with bcs passives, and 55.10 deg with OUT at 0.5 V
-(loop bench of ``crossings/husmo_crossings.toml`` on commit eb138b7, run
-N). The input pair's n-well sits on VDD, so at 1.08 V its weaker body
-effect leaves the tail at 0.516 V against 0.556 V at 1.32 V. The fold nodes, referred to the tail,
-fall to 0.373 V, and the degenerated folded sinks, whose resistor drop was
-0.245 V there, kept only 0.128 V across them. Neither end of the fold
-window is free: the pair keeps 0.143 V, about four UT at 125 C. The sinks'
-drop is now smaller. A sink diode of 1.5 um x 6 um in place of 1 um x 5 um
-lowers bias_sink by 26 mV at tt, and resistors of 2 x 462 um in place of
-2 x 520 um keep the sink current at 1.46 uA. The drop is 0.175 V at tt and
-0.219 V at this crossing, where the sinks keep 0.153 V and the loop margin
-is 58.83 deg (58.99 deg at OUT 0.5 V). The seeded offset rises from 145 to
-148 uV.
+The regulated-cascode loop read 54.93 deg at code 255 with OUT at
+VDD - 0.1 V at ff, 1.08 V, 125 C with bcs passives, and 55.10 deg with OUT
+at 0.5 V (loop bench of ``crossings/husmo_crossings.toml`` on commit
+eb138b7, run N). The input pair's n-well sits on VDD, so at 1.08 V its
+weaker body effect leaves the tail at 0.516 V against 0.556 V at 1.32 V. The
+fold nodes, referred to the tail, fall to 0.373 V, and the degenerated
+folded sinks, whose resistor drop was 0.245 V there, kept only 0.128 V
+across them. Neither end of the fold window is free: the pair keeps 0.143 V,
+about four UT at 125 C. The sinks' drop is now smaller. A sink diode of
+1.5 um x 6 um in place of 1 um x 5 um lowers bias_sink by 26 mV at tt, and
+resistors of 2 x 462 um in place of 2 x 520 um keep the sink current at 1.46
+uA. The drop is 0.175 V at tt and 0.219 V at this crossing, where the sinks
+keep 0.153 V and the loop margin is 58.83 deg (58.99 deg at OUT 0.5 V). The
+seeded offset rises from 145 to 148 uV.
 
-Every candidate was judged by ``signoff sim`` of the loop, OTA, step,
-settling and start-up benches, and the offset by a seeded run of the OTA
-bench's nominal point over seeds 1 to 100. A listed miss (the step and carry
-rows) was not allowed to worsen by more than a tenth. The table gives the
-candidates in the order tried.
+The candidates were judged by ``signoff sim`` of the loop, OTA, step,
+settling and start-up benches up to the first failure, and the offset by a
+seeded run of the OTA bench's nominal point over seeds 1 to 100. A listed
+miss (the step and carry rows) was not allowed to worsen by more than a
+tenth. The table gives the candidates in the order tried.
 
 .. list-table::
    :header-rows: 1
@@ -954,7 +954,7 @@ candidates in the order tried.
      - 60.7 deg, but VC after the 255 to 0 step at tt fell to 99.2 mV
        against 100 mV, and the offset rose to 154 uV
    * - sink diode 1.25 x 5 um, resistors 2 x 470 um
-     - 58.7 deg and every sign-off row held, but the loop bench at ss,
+     - 58.7 deg and every row of those benches held, but the loop bench at ss,
        1.32 V, -40 C and OUT 0.5 V lost its operating point at code 12
    * - sink diode 1.25 x 5 um, resistors 2 x 465 um
      - the loop bench at ff, 1.32 V, -40 C and OUT 1.22 V lost its operating
@@ -965,8 +965,8 @@ candidates in the order tried.
    * - sink diode 1.1 x 5 um, resistors 2 x 495 um
      - 56.6 deg, but the step bench at slow_cold lost its operating point
    * - sink diode 1.5 x 6 um, resistors 2 x 462 um (kept)
-     - 58.83 deg, every row of the table's benches held, VC at fast_hot
-       3.15 mV
+     - 58.83 deg, and every row of those benches and of CI run M held
+       but the listed misses, VC at fast_hot 3.15 mV
 
 Each lost operating point was a failure of ngspice's gmin and source
 stepping that ended on the transient fallback, whose point the benches'
@@ -977,7 +977,8 @@ rail, function and full-scale decks at slow_cold, the full-scale decks at
 -40 C of tt and fast_hot, and the loop at ss and ff, 1.32 V, -40 C, with the
 loop's 11 codes and 32 further codes at slow_cold and at ss and ff, 1.32 V,
 -40 C. Seven more sink sizes failed that screen and the kept one passed it.
-The mismatch samples and the staircase were not screened.
+The mismatch samples and the staircase were not screened. In run M every
+one of them started from its operating point.
 
 3 Layout failures
 =================
