@@ -300,10 +300,10 @@ figure comes from ngspice's transient fallback.
 
 (c) The loop margin is lowest at the crossing ff, 1.08 V, 125 C with bcs
 passives, outside the three corners, where it reads 58.83 deg at code 255
-with OUT at VDD - 0.1 V and 58.99 deg with OUT at 0.5 V (run L, the loop
-bench of ``crossings/husmo_crossings.toml`` at every crossing on the
-circuits of commit f352a22, 2026-12-26). ``doc/crossings.rst`` gives every
-crossing.
+with OUT at VDD - 0.1 V and 58.99 deg with OUT at 0.5 V (run L, extracted
+core, the loop bench of ``crossings/husmo_crossings.toml`` at every crossing
+on the circuits of commit f352a22, 2026-12-26). ``doc/crossings.rst`` gives
+every crossing.
 
 2.2 Project rows
 ----------------

@@ -157,7 +157,7 @@ M), which the INL figures include.
 
 Outside the three corners the loop margin is lowest at ff, 1.08 V, 125 C,
 where it reads 58.83 deg at code 255 with OUT at VDD - 0.1 V (run L,
-doc/crossings.rst).
+extracted core, doc/crossings.rst).
 
 The full-scale steps miss their settling, excursion and edge rows at every
 corner, and VC and IREF at fast_hot, and the carry glitch misses at every
